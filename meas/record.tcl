@@ -1,0 +1,208 @@
+# ------------------------------------------------------------------
+# record.tcl   ngspice wrdata records and signal measurements
+# ------------------------------------------------------------------
+# Records are written by the benches with wr_vecnames and
+# wr_singlescale set: one header line of names, then one row of numbers
+# for each point. A complex vector gives two columns of the same name,
+# which are read as NAME:re and NAME:im.
+
+namespace eval record {}
+namespace eval signal {}
+namespace eval pick {}
+
+# ------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------
+proc record::load {path} {
+    if {![file exists $path]} {
+        error "record $path: missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set lines [split [string trim $text] "\n"]
+    if {[llength $lines] == 0 || [string trim [lindex $lines 0]] eq ""} {
+        error "record $path: empty"
+    }
+
+    set names {}
+    foreach name [lindex $lines 0] {
+        if {[string is double -strict $name]} {
+            error "record $path: no header line of names"
+        }
+        if {[llength $names] > 0 && [lindex $names end] eq $name} {
+            lset names end "$name:re"
+            lappend names "$name:im"
+        } else {
+            lappend names $name
+        }
+    }
+    set width [llength $names]
+
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+
+    set rows 0
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "record $path: line $number has [llength $fields] fields, expected $width (truncated or garbled)"
+        }
+        foreach name $names field $fields {
+            if {![string is double -strict $field]} {
+                error "record $path: line $number: '$field' is not a number"
+            }
+            dict lappend columns $name [expr {double($field)}]
+        }
+        incr rows
+    }
+    if {$rows < 2} {
+        error "record $path: $rows data rows, at least 2 needed"
+    }
+    return $columns
+}
+
+proc record::column {columns name} {
+    if {![dict exists $columns $name]} {
+        error "record: no column '$name' (has [join [dict keys $columns] {, }])"
+    }
+    return [dict get $columns $name]
+}
+
+# Figures are printed as "name = value", the form the sign-off reads
+proc record::figure {name value {format %.6g}} {
+    if {![string is double -strict $value] || $value ne $value} {
+        error "figure $name: '$value' is not a number"
+    }
+    puts [format "%s = $format" $name $value]
+}
+
+# ------------------------------------------------------------------
+# Signals on a non-uniform time grid
+# ------------------------------------------------------------------
+proc signal::value_at {times values at} {
+    set count [llength $times]
+    if {$at < [lindex $times 0] || $at > [lindex $times end]} {
+        error "signal: time $at outside the record ([lindex $times 0] to [lindex $times end])"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $at} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+}
+
+# Trapezoidal integral of weight(t) * v(t) over [start, stop]
+proc signal::integrate {times values start stop {weight ""}} {
+    if {$stop <= $start} {
+        error "signal: empty window $start to $stop"
+    }
+    set points [list [list $start [signal::value_at $times $values $start]]]
+    foreach t $times v $values {
+        if {$t > $start && $t < $stop} {
+            lappend points [list $t $v]
+        }
+    }
+    lappend points [list $stop [signal::value_at $times $values $stop]]
+
+    set sum 0.0
+    set previous ""
+    foreach point $points {
+        lassign $point t v
+        if {$weight ne ""} {
+            set v [expr {$v * [{*}$weight $t]}]
+        }
+        if {$previous ne ""} {
+            lassign $previous tp vp
+            set sum [expr {$sum + 0.5 * ($v + $vp) * ($t - $tp)}]
+        }
+        set previous [list $t $v]
+    }
+    return $sum
+}
+
+proc signal::mean {times values start stop} {
+    return [expr {[signal::integrate $times $values $start $stop] / ($stop - $start)}]
+}
+
+proc signal::cosine {frequency t} {
+    return [expr {cos(2.0 * acos(-1) * $frequency * $t)}]
+}
+
+proc signal::sine {frequency t} {
+    return [expr {sin(2.0 * acos(-1) * $frequency * $t)}]
+}
+
+# Amplitude and phase (degrees) of the component A cos(2 pi f t + phase)
+# over [start, stop], which should hold whole periods of f
+proc signal::tone {times values frequency start stop} {
+    set span [expr {$stop - $start}]
+    set in_phase [signal::integrate $times $values $start $stop [list signal::cosine $frequency]]
+    set quadrature [signal::integrate $times $values $start $stop [list signal::sine $frequency]]
+    set a [expr {2.0 * $in_phase / $span}]
+    set b [expr {2.0 * $quadrature / $span}]
+    set amplitude [expr {hypot($a, $b)}]
+    set phase [expr {atan2(-$b, $a) * 180.0 / acos(-1)}]
+    return [list $amplitude $phase]
+}
+
+proc signal::difference {first second} {
+    set result {}
+    foreach a $first b $second {
+        lappend result [expr {$a - $b}]
+    }
+    return $result
+}
+
+# Wrap a phase in degrees into (-180, 180]
+proc signal::wrap {degrees} {
+    set wrapped [expr {fmod($degrees + 180.0, 360.0)}]
+    if {$wrapped <= 0} {
+        set wrapped [expr {$wrapped + 360.0}]
+    }
+    return [expr {$wrapped - 180.0}]
+}
+
+# ------------------------------------------------------------------
+# Worst of several cases
+# ------------------------------------------------------------------
+# Each case is a name and a value; the worst pair is returned, where
+# worst is the lowest value for "min" and the highest for "max"
+proc pick::worst {direction cases} {
+    if {$direction ni {min max}} {
+        error "pick: direction must be min or max, not '$direction'"
+    }
+    if {[llength $cases] == 0 || [llength $cases] % 2} {
+        error "pick: cases must be name and value pairs"
+    }
+    set worst ""
+    foreach {name value} $cases {
+        if {![string is double -strict $value]} {
+            error "pick: case $name has no value"
+        }
+        if {$worst eq ""
+            || ($direction eq "min" && $value < [lindex $worst 1])
+            || ($direction eq "max" && $value > [lindex $worst 1])} {
+            set worst [list $name $value]
+        }
+    }
+    return $worst
+}
