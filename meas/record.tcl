@@ -74,6 +74,35 @@ proc record::column {columns name} {
     return [dict get $columns $name]
 }
 
+# Stimulus settings, one "name value" pair a line, as a deck echoes them
+proc record::settings {path} {
+    if {![file exists $path]} {
+        error "settings $path: missing"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+
+    set settings [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 1]]} {
+            error "settings $path: line $number is not a name and a number: '$line'"
+        }
+        dict set settings {*}$fields
+    }
+    return $settings
+}
+
+proc record::setting {settings name} {
+    if {![dict exists $settings $name]} {
+        error "settings: no '$name' (has [join [dict keys $settings] {, }])"
+    }
+    return [dict get $settings $name]
+}
+
 # Figures are printed as "name = value", the form the sign-off reads
 proc record::figure {name value {format %.6g}} {
     if {![string is double -strict $value] || $value ne $value} {
@@ -162,6 +191,27 @@ proc signal::tone {times values frequency start stop} {
     set amplitude [expr {hypot($a, $b)}]
     set phase [expr {atan2(-$b, $a) * 180.0 / acos(-1)}]
     return [list $amplitude $phase]
+}
+
+# Time of the first crossing of level, rising or falling, after time after
+proc signal::crossing {times values level direction {after -1e300}} {
+    if {$direction ni {rise fall}} {
+        error "crossing: direction must be rise or fall, not '$direction'"
+    }
+    set previous_time ""
+    foreach time $times value $values {
+        if {$previous_time ne "" && $time > $after} {
+            set up   [expr {$previous_value < $level && $value >= $level}]
+            set down [expr {$previous_value > $level && $value <= $level}]
+            if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+                set share [expr {double($level - $previous_value) / ($value - $previous_value)}]
+                return [expr {$previous_time + $share * ($time - $previous_time)}]
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    error "crossing: the signal never crosses $level ($direction) after $after s"
 }
 
 proc signal::difference {first second} {

@@ -1,0 +1,70 @@
+* function: whole macro woken, trimmed and receiving, cosim sequencer
+* ------------------------------------------------------------------
+* function.spice   wake-up, trim and reception with LO and tone live
+* ------------------------------------------------------------------
+.include ../spice/pickup_mixer.spice
+.include ../spice/sequencer_cosim.spice
+.include common/drivers.spice
+
+.param flo=433.92e6 fif=2e6 aoc=10m fclk=16e6
+.param pd_fall=200n stop=3.6u window={1/fif}
+.csparam fif={fif} aoc={aoc} fclk={fclk} pd_fall={pd_fall} stop={stop} window={window}
+
+* ------------------------------------------------------------------
+* Supplies and pins
+* ------------------------------------------------------------------
+* The bench drivers have a supply of their own, so i(vdd) is the macro's.
+vdd  vdd  0 {vdd}
+vdrv vdrv 0 {vdd}
+xclk clk vdrv 0 clk_drive fclk={fclk}
+xpd  pd  vdrv 0 pd_drive fall={pd_fall}
+xlo  lo_0 lo_90 lo_180 lo_270 vdrv 0 lo_drive flo={flo}
+
+* LO and tone run from the start, as in use
+vrf rf_src 0 sin(0 {aoc} {flo + fif})
+rs  rf_src rf_in 50
+
+* ------------------------------------------------------------------
+* Macro and loads
+* ------------------------------------------------------------------
+xdut vdd 0 rf_in lo_0 lo_90 lo_180 lo_270 clk pd
++ if_ip if_in if_qp if_qn ready pickup_mixer
+cip if_ip 0 1p
+cin if_in 0 1p
+cqp if_qp 0 1p
+cqn if_qn 0 1p
+cready ready 0 10f
+
+* The coupling cap starts empty, as after power-up
+.ic v(xdut.rf)=0
+
+.control
+* the output step sets the record grid, the limit step the accuracy
+tran 50p $&stop 0 10p
+let out_i = v(if_ip) - v(if_in)
+let out_q = v(if_qp) - v(if_qn)
+let lo_en = v(xdut.lo_en)
+let ready = v(ready)
+
+* supply current over the reception window, averaged at full resolution
+let window_start = stop - window
+meas tran macro_current avg i(vdd) from=$&window_start to=$&stop
+let supply = v(vdd)[0]
+let active_power = -macro_current * supply
+
+
+echo "if_frequency $&fif" > function_stimulus.txt
+echo "source_amplitude $&aoc" >> function_stimulus.txt
+echo "clock_frequency $&fclk" >> function_stimulus.txt
+echo "pd_fall $&pd_fall" >> function_stimulus.txt
+echo "window_start $&window_start" >> function_stimulus.txt
+echo "window_stop $&stop" >> function_stimulus.txt
+echo "active_power $&active_power" >> function_stimulus.txt
+echo "supply $&supply" >> function_stimulus.txt
+
+linearize out_i out_q lo_en ready
+set wr_vecnames
+set wr_singlescale
+wrdata function.txt out_i out_q lo_en ready
+.endc
+.end

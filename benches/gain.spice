@@ -1,0 +1,49 @@
+* gain: conversion gain and I/Q phase, awake view, LO running
+* ------------------------------------------------------------------
+* gain.spice   conversion gain and I/Q phase, sequencer tied awake
+* ------------------------------------------------------------------
+.include ../spice/pickup_mixer.spice
+.include common/sequencer_awake.spice
+.include common/drivers.spice
+
+.param flo=433.92e6 fif=2e6 aoc=10m
+.param settle=400n stop={settle + 1/fif}
+.csparam fif={fif} aoc={aoc} settle={settle} stop={stop}
+
+* ------------------------------------------------------------------
+* Supplies and pins
+* ------------------------------------------------------------------
+vdd  vdd 0 {vdd}
+vclk clk 0 0
+vpd  pd  0 0
+vdrv vdrv 0 {vdd}
+xlo lo_0 lo_90 lo_180 lo_270 vdrv 0 lo_drive flo={flo}
+
+* 50 ohm source, open-circuit amplitude aoc
+vrf rf_src 0 sin(0 {aoc} {flo + fif})
+rs  rf_src rf_in 50
+
+* ------------------------------------------------------------------
+* Macro and loads
+* ------------------------------------------------------------------
+xdut vdd 0 rf_in lo_0 lo_90 lo_180 lo_270 clk pd
++ if_ip if_in if_qp if_qn ready pickup_mixer
+cip if_ip 0 1p
+cin if_in 0 1p
+cqp if_qp 0 1p
+cqn if_qn 0 1p
+cready ready 0 10f
+
+.control
+tran 5p $&stop $&settle 10p
+let out_i = v(if_ip) - v(if_in)
+let out_q = v(if_qp) - v(if_qn)
+set wr_vecnames
+set wr_singlescale
+wrdata gain.txt out_i out_q
+echo "if_frequency $&fif" > gain_stimulus.txt
+echo "source_amplitude $&aoc" >> gain_stimulus.txt
+echo "window_start $&settle" >> gain_stimulus.txt
+echo "window_stop $&stop" >> gain_stimulus.txt
+.endc
+.end

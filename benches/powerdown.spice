@@ -1,0 +1,57 @@
+* powerdown: supply current after pd rises from the awake state, gate-level sequencer
+* ------------------------------------------------------------------
+* powerdown.spice   power-down current with LO and clock running
+* ------------------------------------------------------------------
+.include ../spice/pickup_mixer.spice
+.include ../build/logic/sequencer_gates.spice
+.include common/drivers.spice
+
+.param flo=433.92e6 fclk=16e6 pd_fall=100n pd_rise=2.6u
+.param start={pd_rise + 1u} periods=216 stop={start + periods/flo}
+.csparam pd_rise={pd_rise} start={start} stop={stop}
+
+* ------------------------------------------------------------------
+* Supplies and pins
+* ------------------------------------------------------------------
+* The bench drivers have a supply of their own, so i(vdd) is the macro's.
+vdd  vdd  0 {vdd}
+vdrv vdrv 0 {vdd}
+xclk clk vdrv 0 clk_drive fclk={fclk}
+xlo  lo_0 lo_90 lo_180 lo_270 vdrv 0 lo_drive flo={flo}
+
+* pd falls to wake the macro, then rises again
+vpd pd_src 0 pwl(0 {vdd} {pd_fall} {vdd} {pd_fall + 200p} 0 {pd_rise} 0 {pd_rise + 200p} {vdd})
+xpd pd_src 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
+
+vrf rf_src 0 0
+rs  rf_src rf_in 50
+
+* ------------------------------------------------------------------
+* Macro and loads
+* ------------------------------------------------------------------
+xdut vdd 0 rf_in lo_0 lo_90 lo_180 lo_270 clk pd
++ if_ip if_in if_qp if_qn ready pickup_mixer
+cip if_ip 0 1p
+cin if_in 0 1p
+cqp if_qp 0 1p
+cqn if_qn 0 1p
+cready ready 0 10f
+
+.control
+tran 0.5n $&stop 0 100p
+
+* whole LO periods from 1.0 us after pd rises, at full resolution
+meas tran powerdown_current avg i(vdd) from=$&start to=$&stop
+let supply = v(vdd)[0]
+echo "pd_rise $&pd_rise" > powerdown_stimulus.txt
+echo "window_start $&start" >> powerdown_stimulus.txt
+echo "window_stop $&stop" >> powerdown_stimulus.txt
+echo "supply $&supply" >> powerdown_stimulus.txt
+echo "supply_current $&powerdown_current" >> powerdown_stimulus.txt
+
+linearize pd ready
+set wr_vecnames
+set wr_singlescale
+wrdata powerdown.txt pd ready
+.endc
+.end

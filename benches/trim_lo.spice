@@ -1,0 +1,56 @@
+* trim_lo: offset after trim with the LO started after ready, cosim sequencer
+* ------------------------------------------------------------------
+* trim_lo.spice   offset after trim with the LO running
+* ------------------------------------------------------------------
+.include ../spice/pickup_mixer.spice
+.include ../spice/sequencer_cosim.spice
+.include common/drivers.spice
+
+.param fclk=16e6 flo=433.92e6 pd_fall=100n lo_start=2.6u stop=3.1u
+.csparam fclk={fclk} flo={flo} lo_start={lo_start} stop={stop}
+
+* ------------------------------------------------------------------
+* Supplies and pins
+* ------------------------------------------------------------------
+vdd  vdd  0 {vdd}
+vdrv vdrv 0 {vdd}
+xclk clk vdrv 0 clk_drive fclk={fclk}
+xpd  pd  vdrv 0 pd_drive fall={pd_fall}
+
+* LO started once the macro is ready
+xlo lo_0 lo_90 lo_180 lo_270 vdrv 0 lo_drive flo={flo} start={lo_start}
+
+vrf rf_src 0 0
+rs  rf_src rf_in 50
+
+* ------------------------------------------------------------------
+* Macro and loads
+* ------------------------------------------------------------------
+xdut vdd 0 rf_in lo_0 lo_90 lo_180 lo_270 clk pd
++ if_ip if_in if_qp if_qn ready pickup_mixer
+cip if_ip 0 1p
+cin if_in 0 1p
+cqp if_qp 0 1p
+cqn if_qn 0 1p
+cready ready 0 10f
+
+.control
+tran 0.5n $&stop 0 100p
+let out_i = v(if_ip) - v(if_in)
+let out_q = v(if_qp) - v(if_qn)
+let supply = v(vdd)[0]
+echo "clock_frequency $&fclk" > trim_lo_stimulus.txt
+echo "stop $&stop" >> trim_lo_stimulus.txt
+echo "lo_frequency $&flo" >> trim_lo_stimulus.txt
+echo "lo_start $&lo_start" >> trim_lo_stimulus.txt
+echo "supply $&supply" >> trim_lo_stimulus.txt
+
+foreach node cmp_clk hold ti5 ti4 ti3 ti2 ti1 ti0 tq5 tq4 tq3 tq2 tq1 tq0
+  let $node = v(xdut.$node)
+end
+linearize out_i out_q pd ready cmp_clk hold ti5 ti4 ti3 ti2 ti1 ti0 tq5 tq4 tq3 tq2 tq1 tq0
+set wr_vecnames
+set wr_singlescale
+wrdata trim_lo.txt out_i out_q pd ready cmp_clk hold ti5 ti4 ti3 ti2 ti1 ti0 tq5 tq4 tq3 tq2 tq1 tq0
+.endc
+.end

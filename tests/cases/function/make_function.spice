@@ -1,0 +1,48 @@
+* make_function: generates the function test records with known answers
+* ------------------------------------------------------------------
+* make_function.spice   known-answer records for meas/function.tcl
+* ------------------------------------------------------------------
+* Run with "ngspice -b make_function.spice" in this folder. pd falls at
+* 200 ns, lo_en rises at 2.2 us and ready at 2.325 us, so the wake-up
+* is 2.125 us. After lo_en the I output is a 2 MHz tone 19 dB over the
+* 10 mV source, and Q leads it by 90 degrees at 18 dB. The outputs
+* change 10 ns after lo_en, as through the LO chain. Known answers:
+*   known.txt     hold offsets I +4, Q -6 mV; settled at ready
+*   unsettled.txt hold offsets I -7, Q +2 mV; I carries a 20 mV tail
+*                 with 100 ns time constant from lo_en, 5.73 mV at ready
+.param h=1.8 w={2*3.141592653589793*2e6}
+.param ai={10m * 10**(19/20)} aq={10m * 10**(18/20)}
+
+vlo    lo_en 0 pwl(0 0 2.2u 0 2.2002u {h})
+vready ready 0 pwl(0 0 2.325u 0 2.3252u {h})
+
+bi  i  0 v = time < 2.21u ? 4m  : {ai} * cos({w} * time + 0.3)
+bq  q  0 v = time < 2.21u ? -6m : {aq} * cos({w} * time + 0.3 + 3.141592653589793/2)
+bi2 i2 0 v = time < 2.21u ? -7m : {ai} * cos({w} * time + 0.3) + 20m * exp(-(time - 2.2u) / 100n)
+bq2 q2 0 v = time < 2.21u ? 2m  : {aq} * cos({w} * time + 0.3 + 3.141592653589793/2)
+r1 i 0 1k
+r2 q 0 1k
+r3 i2 0 1k
+r4 q2 0 1k
+
+.control
+set wr_vecnames
+set wr_singlescale
+tran 2n 3.6u
+linearize
+let out_i = v(i)
+let out_q = v(q)
+wrdata known.txt out_i out_q lo_en ready
+let out_i = v(i2)
+let out_q = v(q2)
+wrdata unsettled.txt out_i out_q lo_en ready
+echo "if_frequency 2e6" > stimulus.txt
+echo "source_amplitude 0.01" >> stimulus.txt
+echo "clock_frequency 16e6" >> stimulus.txt
+echo "pd_fall 200e-9" >> stimulus.txt
+echo "window_start 3.1e-6" >> stimulus.txt
+echo "window_stop 3.6e-6" >> stimulus.txt
+echo "active_power 0.0102" >> stimulus.txt
+echo "supply 1.8" >> stimulus.txt
+.endc
+.end

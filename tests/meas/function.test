@@ -1,0 +1,58 @@
+# ------------------------------------------------------------------
+# function.test   whole-macro figures on known records
+# ------------------------------------------------------------------
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root meas function.tcl]
+set cases [file join $root tests cases function]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+test function-gain "gain after ready, tight enough to catch a factor of 2" -body {
+    set figures [function::measure $cases/known.txt $cases/stimulus.txt]
+    list [near [dict get $figures conv_gain_db] 19.0 0.05] [near [dict get $figures gain_q_db] 18.0 0.05] \
+         [near [dict get $figures iq_phase_error_deg] 0.0 0.1]
+} -result {1 1 1}
+
+test function-power-wakeup "active power and wake-up" -body {
+    set figures [function::measure $cases/known.txt $cases/stimulus.txt]
+    list [near [dict get $figures active_mw] 10.2 1e-6] [near [dict get $figures wakeup_us] 2.125 0.002]
+} -result {1 1}
+
+test function-hold-q-worse "hold-step offsets, Q the worse" -body {
+    set figures [function::measure $cases/known.txt $cases/stimulus.txt]
+    list [near [dict get $figures hold_offset_i_mv] 4.0 0.01] [near [dict get $figures hold_offset_mv] 6.0 0.01]
+} -result {1 1}
+
+test function-hold-i-worse "hold-step offsets, I the worse" -body {
+    set figures [function::measure $cases/unsettled.txt $cases/stimulus.txt]
+    near [dict get $figures hold_offset_mv] 7.0 0.01
+} -result 1
+
+test function-settled "a settled output has no error at ready" -body {
+    set figures [function::measure $cases/known.txt $cases/stimulus.txt]
+    near [dict get $figures ready_error_mv] 0.0 0.1
+} -result 1
+
+test function-unsettled "a 20 mV tail reads 5.73 mV at ready" -body {
+    set figures [function::measure $cases/unsettled.txt $cases/stimulus.txt]
+    list [near [dict get $figures ready_error_i_mv] 5.73 0.1] [near [dict get $figures ready_error_mv] 5.73 0.1]
+} -result {1 1}
+
+test function-early-window "a window starting too soon after ready fails" -setup {
+    set stimulus [makeFile [string map {3.1e-6 2.4e-6} [viewFile $cases/stimulus.txt]] early.txt]
+} -body {
+    function::measure $cases/known.txt $stimulus
+} -returnCodes error -match glob -result "*at least 200 ns*"
+
+test function-missing "a missing record fails" -body {
+    function::measure $cases/absent.txt $cases/stimulus.txt
+} -returnCodes error -match glob -result "*missing*"
+
+set failed $tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]

@@ -1,0 +1,65 @@
+# ------------------------------------------------------------------
+# gain.test   conversion gain and I/Q phase on known records
+# ------------------------------------------------------------------
+package require tcltest 2.5
+namespace import tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root meas gain.tcl]
+set cases [file join $root tests cases gain]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+test gain-known-i "I gain of a known tone, tight enough to catch a factor of 2" -body {
+    set figures [gain::measure $cases/known.txt $cases/stimulus.txt]
+    near [dict get $figures conv_gain_db] 19.0 0.05
+} -result 1
+
+test gain-known-q "Q gain of a known tone" -body {
+    set figures [gain::measure $cases/known.txt $cases/stimulus.txt]
+    near [dict get $figures gain_q_db] 18.0 0.05
+} -result 1
+
+test gain-quadrature "Q leading I by 90 degrees is no phase error" -body {
+    set figures [gain::measure $cases/known.txt $cases/stimulus.txt]
+    near [dict get $figures iq_phase_error_deg] 0.0 0.05
+} -result 1
+
+test gain-phase "Q leading by 91.5 degrees reads 1.5" -body {
+    set figures [gain::measure $cases/phase.txt $cases/stimulus.txt]
+    near [dict get $figures iq_phase_error_deg] 1.5 0.05
+} -result 1
+
+test gain-swapped "swapped I and Q read 180 degrees, and the gains trade places" -body {
+    set figures [gain::measure $cases/swapped.txt $cases/stimulus.txt]
+    list [near [dict get $figures iq_phase_error_deg] 180.0 0.05] \
+         [near [dict get $figures conv_gain_db] 18.0 0.05]
+} -result {1 1}
+
+test gain-missing "a missing record fails" -body {
+    gain::measure $cases/absent.txt $cases/stimulus.txt
+} -returnCodes error -match glob -result "*missing*"
+
+test gain-truncated "a record cut off in a line fails" -setup {
+    set copy [makeFile {} truncated.txt]
+    set handle [open $cases/known.txt r]
+    set text [read $handle]
+    close $handle
+    set handle [open $copy w]
+    puts -nonewline $handle [string range $text 0 [expr {[string length $text] / 2 + 7}]]
+    close $handle
+} -body {
+    gain::measure $copy $cases/stimulus.txt
+} -returnCodes error -match glob -result "*truncated or garbled*"
+
+test gain-no-stimulus "a stimulus file without the amplitude fails" -setup {
+    set copy [makeFile "if_frequency 2e6\nwindow_start 400e-9\nwindow_stop 900e-9" partial.txt]
+} -body {
+    gain::measure $cases/known.txt $copy
+} -returnCodes error -match glob -result "*source_amplitude*"
+
+set failed $tcltest::numTests(Failed)
+cleanupTests
+exit [expr {$failed > 0}]
