@@ -4,11 +4,14 @@
 PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+export PDK_ROOT PDK
 
 CELLS    := lo_chain mixer_core tia trim_dac comparator bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist logic test test-meas test-rtl signoff clean
+.PHONY: all netlist logic test test-meas test-rtl signoff minutes clean
 
 all: netlist logic
 
@@ -24,6 +27,27 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; exit 1; }
+
+# ------------------------------------------------------------------
+# Sequencer views
+# ------------------------------------------------------------------
+include mk/logic.mk
+
+# ------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------
+test: test-meas test-rtl signoff
+
+test-meas:
+	tclsh tests/run_meas.tcl
+
+# Only a last line SIGNOFF PASS is signed off; OPEN leaves pending rows.
+signoff: all
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+	tclsh scripts/bench_minutes.tcl build/signoff
 
 clean:
 	rm -rf build

@@ -7,8 +7,9 @@
 .include common/drivers.spice
 
 .param flo=433.92e6 fif=2e6 aoc=10m
-.param settle=400n stop={settle + 1/fif}
-.csparam fif={fif} aoc={aoc} settle={settle} stop={stop}
+* records start at settle, and the window a little later, on recorded points
+.param settle=400n start={settle + 2n} stop={start + 1/fif}
+.csparam fif={fif} aoc={aoc} settle={settle} start={start} stop={stop}
 
 * ------------------------------------------------------------------
 * Supplies and pins
@@ -43,7 +44,7 @@ set wr_singlescale
 wrdata gain.txt out_i out_q
 echo "if_frequency $&fif" > gain_stimulus.txt
 echo "source_amplitude $&aoc" >> gain_stimulus.txt
-echo "window_start $&settle" >> gain_stimulus.txt
+echo "window_start $&start" >> gain_stimulus.txt
 echo "window_stop $&stop" >> gain_stimulus.txt
 .endc
 .end

@@ -76,14 +76,14 @@ xcore rf lo0 lo90 lo180 lo270 lo_en ip in qp qn vdd vss mixer_core
 * I channel
 * ------------------------------------------------------------------
 xtia_i  ip in if_ip if_in vcm ib_tia_i bias_en hold vdd vss tia
-xdac_i  ip in ti5 ti4 ti3 ti2 ti1 ti0 dac_en ib_dac_i vdd vss trim_dac
+xdac_i  ip in ti5 ti4 ti3 ti2 ti1 ti0 dac_en bias_en ib_dac_i vdd vss trim_dac
 xcmp_i  if_ip if_in cmp_clk cmp_i_a vdd vss comparator
 
 * ------------------------------------------------------------------
 * Q channel
 * ------------------------------------------------------------------
 xtia_q  qp qn if_qp if_qn vcm ib_tia_q bias_en hold vdd vss tia
-xdac_q  qp qn tq5 tq4 tq3 tq2 tq1 tq0 dac_en ib_dac_q vdd vss trim_dac
+xdac_q  qp qn tq5 tq4 tq3 tq2 tq1 tq0 dac_en bias_en ib_dac_q vdd vss trim_dac
 xcmp_q  if_qp if_qn cmp_clk cmp_q_a vdd vss comparator
 
 .ends pickup_mixer
