@@ -14,25 +14,46 @@ venable en_src 0 pwl(0 {vdd * steady * enh} {tr} {vdd * enh} {ten} {vdd * enh} {
 xenable en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------
-* Bias and its loads
+* Bias
 * ------------------------------------------------------------------
-xdut en tia_i tia_q dac_i dac_q vcm por_n vdd 0 bias
+* The loads draw from vdd outside vprobe_vdd, so idd is the bias cell's
+* own supply current.
+vprobe_vdd vdd vdd_bias 0
+xdut en tia_i tia_q dac_i dac_q vcm por_n vdd_bias 0 bias
 
-* Each current output lands on a diode like the trim DAC input
-* (22 units of 0.6 / 4 um), through a probe source.
-vprobe1 tia_i load1 0
-vprobe2 tia_q load2 0
-vprobe3 dac_i load3 0
-vprobe4 dac_q load4 0
-xload1 load1 load1 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=4 mult=22 m=22
-xload2 load2 load2 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=4 mult=22 m=22
-xload3 load3 load3 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=4 mult=22 m=22
-xload4 load4 load4 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=4 mult=22 m=22
+vprobe1 tia_i ibias_tia_i 0
+vprobe2 tia_q ibias_tia_q 0
+vprobe3 dac_i ibias_dac_i 0
+vprobe4 dac_q ibias_dac_q 0
 
-* vcm holds the TIA inputs and the rf node, modelled as 20 pF and
-* 20 kohm to ground
-cvcm vcm 0 20p
-rvcm vcm 0 20k
+* ------------------------------------------------------------------
+* TIAs in hold and trim DACs at code zero
+* ------------------------------------------------------------------
+* hold is high as in the settle step, so the TIA input capacitors hang
+* on vcm through the hold switches.
+xtie 0 0 vdd vdd hold low sky130_fd_sc_hd__conb_1
+
+xtia_i inp_i inn_i outp_i outn_i vcm ibias_tia_i en hold vdd 0 tia
+xdac_i inp_i inn_i low low low low low low low en ibias_dac_i vdd 0 trim_dac
+cload_ip outp_i 0 1p
+cload_in outn_i 0 1p
+
+xtia_q inp_q inn_q outp_q outn_q vcm ibias_tia_q en hold vdd 0 tia
+xdac_q inp_q inn_q low low low low low low low en ibias_dac_q vdd 0 trim_dac
+cload_qp outp_q 0 1p
+cload_qn outn_q 0 1p
+
+* ------------------------------------------------------------------
+* RF input
+* ------------------------------------------------------------------
+* 20 pF coupling cap from a 50 ohm source at 0 V, rf bias to vcm
+vsource source 0 0
+rsource source rf_in 50
+xcac1 rf_in rf sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcac2 rf_in rf sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcac3 rf_in rf sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcac4 rf_in rf sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xrbias rf vcm 0 sky130_fd_pr__res_high_po w=0.35 l=19.2
 
 * ------------------------------------------------------------------
 * Cases
@@ -40,6 +61,7 @@ rvcm vcm 0 20k
 .control
 set wr_vecnames
 set wr_singlescale
+save i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe_vdd) v(vdd) v(en) v(por_n) v(vcm)
 
 * power-down release with the supply steady
 alterparam steady = 1
@@ -52,7 +74,7 @@ let ib_tia_i = i(vprobe1)
 let ib_tia_q = i(vprobe2)
 let ib_dac_i = i(vprobe3)
 let ib_dac_q = i(vprobe4)
-let idd = -i(vsupply)
+let idd = i(vprobe_vdd)
 wrdata release.txt ib_tia_i ib_tia_q ib_dac_i ib_dac_q v(vdd) v(en) v(por_n) v(vcm) idd
 destroy all
 
