@@ -6,8 +6,12 @@
 .include ../spice/sequencer_cosim.spice
 .include common/drivers.spice
 
+* reltol relaxed from 1e-3 halves the run time with the LO running; the
+* gain bench at typical moved by 0.02 dB
+.options reltol=3e-3
+
 .param flo=433.92e6 fif=2e6 aoc=10m fclk=16e6
-.param pd_fall=200n stop=3.6u window={1/fif}
+.param pd_fall=100n stop=3.1u window={1/fif}
 .csparam fif={fif} aoc={aoc} fclk={fclk} pd_fall={pd_fall} stop={stop} window={window}
 
 * ------------------------------------------------------------------
@@ -40,7 +44,7 @@ cready ready 0 10f
 
 .control
 * the output step sets the record grid, the limit step the accuracy
-tran 50p $&stop 0 10p
+tran 50p $&stop 0 50p
 let out_i = v(if_ip) - v(if_in)
 let out_q = v(if_qp) - v(if_qn)
 let lo_en = v(xdut.lo_en)

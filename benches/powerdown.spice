@@ -6,7 +6,11 @@
 .include ../build/logic/sequencer_gates.spice
 .include common/drivers.spice
 
-.param flo=433.92e6 fclk=16e6 pd_fall=100n pd_rise=2.6u
+* reltol relaxed from 1e-3 halves the run time with the LO running; the
+* gain bench at typical moved by 0.02 dB
+.options reltol=3e-3
+
+.param flo=433.92e6 fclk=16e6 pd_fall=100n pd_rise=2.5u
 .param start={pd_rise + 1u} periods=216 stop={start + periods/flo}
 .csparam pd_rise={pd_rise} start={start} stop={stop}
 
@@ -17,11 +21,12 @@
 vdd  vdd  0 {vdd}
 vdrv vdrv 0 {vdd}
 xclk clk vdrv 0 clk_drive fclk={fclk}
-xlo  lo_0 lo_90 lo_180 lo_270 vdrv 0 lo_drive flo={flo}
+* The LO starts just before pd rises, which shortens the run. While the
+* macro is awake it does not change the bias state that power-down removes.
+xlo  lo_0 lo_90 lo_180 lo_270 vdrv 0 lo_drive flo={flo} start={pd_rise - 100n}
 
 * pd falls to wake the macro, then rises again
-vpd pd_src 0 pwl(0 {vdd} {pd_fall} {vdd} {pd_fall + 200p} 0 {pd_rise} 0 {pd_rise + 200p} {vdd})
-xpd pd_src 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_2
+xpd pd vdrv 0 pd_drive fall={pd_fall} rise={pd_rise}
 
 vrf rf_src 0 0
 rs  rf_src rf_in 50

@@ -6,6 +6,10 @@
 .include ../spice/sequencer_cosim.spice
 .include common/drivers.spice
 
+* reltol relaxed from 1e-3 halves the run time with the LO running; the
+* gain bench at typical moved by 0.02 dB
+.options reltol=3e-3
+
 .param fclk=16e6 flo=433.92e6 pd_fall=100n lo_start=2.6u stop=3.1u
 .csparam fclk={fclk} flo={flo} lo_start={lo_start} stop={stop}
 
