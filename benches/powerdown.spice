@@ -21,9 +21,9 @@
 vdd  vdd  0 {vdd}
 vdrv vdrv 0 {vdd}
 xclk clk vdrv 0 clk_drive fclk={fclk}
-* The LO starts just before pd rises, which shortens the run. While the
-* macro is awake it does not change the bias state that power-down removes.
-xlo  lo_0 lo_90 lo_180 lo_270 vdrv 0 lo_drive flo={flo} start={pd_rise - 100n}
+* The LO starts 100 ns before the averaging window, which keeps the run
+* short. The bias state that power-down must remove does not depend on it.
+xlo  lo_0 lo_90 lo_180 lo_270 vdrv 0 lo_drive flo={flo} start={start - 100n}
 
 * pd falls to wake the macro, then rises again
 xpd pd vdrv 0 pd_drive fall={pd_fall} rise={pd_rise}

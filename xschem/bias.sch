@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 3320 -500 0 0 {name=l73 sig_type=std_logic lab=vdd}
 T {10 uA, copy of MP1} 3360 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 200 0 0 {name=RD1 W=0.5 L=15 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l74 sig_type=std_logic lab=r1}
-C {devices/lab_pin.sym} 600 230 0 0 {name=l75 sig_type=std_logic lab=rb}
+C {devices/lab_pin.sym} 600 230 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {unit} 640 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 750 200 0 0 {name=RD2 W=0.5 L=15 model=res_high_po spiceprefix=X mult=1}
@@ -156,13 +156,13 @@ C {devices/lab_pin.sym} 1350 230 0 0 {name=l90 sig_type=std_logic lab=r5}
 C {devices/lab_pin.sym} 1330 200 0 0 {name=l91 sig_type=std_logic lab=vss}
 T {unit} 1390 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 200 0 0 {name=RD7 W=0.5 L=15 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1500 170 0 0 {name=l92 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 1500 170 0 0 {name=l92 sig_type=std_logic lab=r7}
 C {devices/lab_pin.sym} 1500 230 0 0 {name=l93 sig_type=std_logic lab=r6}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l94 sig_type=std_logic lab=vss}
 T {unit} 1540 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1650 200 0 0 {name=RD8 W=0.5 L=15 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1650 170 0 0 {name=l95 sig_type=std_logic lab=r8}
-C {devices/lab_pin.sym} 1650 230 0 0 {name=l96 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 1650 230 0 0 {name=l96 sig_type=std_logic lab=r7}
 C {devices/lab_pin.sym} 1630 200 0 0 {name=l97 sig_type=std_logic lab=vss}
 T {unit} 1690 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 200 0 0 {name=RD9 W=0.5 L=15 model=res_high_po spiceprefix=X mult=1}
@@ -191,13 +191,13 @@ C {devices/lab_pin.sym} 2400 230 0 0 {name=l111 sig_type=std_logic lab=r12}
 C {devices/lab_pin.sym} 2380 200 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {unit} 2440 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2550 200 0 0 {name=RD14 W=0.5 L=15 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2550 170 0 0 {name=l113 sig_type=std_logic lab=r14}
+C {devices/lab_pin.sym} 2550 170 0 0 {name=l113 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 2550 230 0 0 {name=l114 sig_type=std_logic lab=r13}
 C {devices/lab_pin.sym} 2530 200 0 0 {name=l115 sig_type=std_logic lab=vss}
 T {unit} 2590 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 200 0 0 {name=RD15 W=0.5 L=15 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2700 170 0 0 {name=l116 sig_type=std_logic lab=r15}
-C {devices/lab_pin.sym} 2700 230 0 0 {name=l117 sig_type=std_logic lab=r14}
+C {devices/lab_pin.sym} 2700 230 0 0 {name=l117 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 2680 200 0 0 {name=l118 sig_type=std_logic lab=vss}
 T {unit} 2740 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2850 200 0 0 {name=RD16 W=0.5 L=15 model=res_high_po spiceprefix=X mult=1}
@@ -241,13 +241,13 @@ C {devices/lab_pin.sym} 3900 230 0 0 {name=l141 sig_type=std_logic lab=r22}
 C {devices/lab_pin.sym} 3880 200 0 0 {name=l142 sig_type=std_logic lab=vss}
 T {unit} 3940 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4050 200 0 0 {name=RD24 W=0.5 L=15 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 4050 170 0 0 {name=l143 sig_type=std_logic lab=r24}
+C {devices/lab_pin.sym} 4050 170 0 0 {name=l143 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 4050 230 0 0 {name=l144 sig_type=std_logic lab=r23}
 C {devices/lab_pin.sym} 4030 200 0 0 {name=l145 sig_type=std_logic lab=vss}
 T {unit} 4090 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4200 200 0 0 {name=RD25 W=0.5 L=15 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4200 170 0 0 {name=l146 sig_type=std_logic lab=r25}
-C {devices/lab_pin.sym} 4200 230 0 0 {name=l147 sig_type=std_logic lab=r24}
+C {devices/lab_pin.sym} 4200 230 0 0 {name=l147 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 4180 200 0 0 {name=l148 sig_type=std_logic lab=vss}
 T {unit} 4240 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4350 200 0 0 {name=RD26 W=0.5 L=15 model=res_high_po spiceprefix=X mult=1}
@@ -301,149 +301,11 @@ C {devices/lab_pin.sym} 5700 230 0 0 {name=l177 sig_type=std_logic lab=r34}
 C {devices/lab_pin.sym} 5680 200 0 0 {name=l178 sig_type=std_logic lab=vss}
 T {unit} 5740 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5850 200 0 0 {name=RD36 W=0.5 L=15 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 5850 170 0 0 {name=l179 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 5850 170 0 0 {name=l179 sig_type=std_logic lab=rt}
 C {devices/lab_pin.sym} 5850 230 0 0 {name=l180 sig_type=std_logic lab=r35}
 C {devices/lab_pin.sym} 5830 200 0 0 {name=l181 sig_type=std_logic lab=vss}
 T {unit} 5890 190 0 0 0.2 0.2 {}
-T {reference divider, 36 units of 10.4 kohm, 4.8 uA; vcm tracks 0.389 vdd} 600 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MDS W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 170 0 0 {name=l182 sig_type=std_logic lab=rb}
-C {devices/lab_pin.sym} 320 230 0 0 {name=l183 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 280 200 0 0 {name=l184 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 320 200 0 0 {name=l185 sig_type=std_logic lab=vss}
-T {cuts the divider in power-down} 360 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 400 0 0 {name=RF1 W=0.5 L=15 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 370 0 0 {name=l186 sig_type=std_logic lab=f1}
-C {devices/lab_pin.sym} 600 430 0 0 {name=l187 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 580 400 0 0 {name=l188 sig_type=std_logic lab=vss}
-T {unit} 640 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 750 400 0 0 {name=RF2 W=0.5 L=15 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 750 370 0 0 {name=l189 sig_type=std_logic lab=f2}
-C {devices/lab_pin.sym} 750 430 0 0 {name=l190 sig_type=std_logic lab=f1}
-C {devices/lab_pin.sym} 730 400 0 0 {name=l191 sig_type=std_logic lab=vss}
-T {unit} 790 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 400 0 0 {name=RF3 W=0.5 L=15 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 370 0 0 {name=l192 sig_type=std_logic lab=f3}
-C {devices/lab_pin.sym} 900 430 0 0 {name=l193 sig_type=std_logic lab=f2}
-C {devices/lab_pin.sym} 880 400 0 0 {name=l194 sig_type=std_logic lab=vss}
-T {unit} 940 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1050 400 0 0 {name=RF4 W=0.5 L=15 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1050 370 0 0 {name=l195 sig_type=std_logic lab=f4}
-C {devices/lab_pin.sym} 1050 430 0 0 {name=l196 sig_type=std_logic lab=f3}
-C {devices/lab_pin.sym} 1030 400 0 0 {name=l197 sig_type=std_logic lab=vss}
-T {unit} 1090 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 400 0 0 {name=RF5 W=0.5 L=15 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 370 0 0 {name=l198 sig_type=std_logic lab=vfb}
-C {devices/lab_pin.sym} 1200 430 0 0 {name=l199 sig_type=std_logic lab=f4}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l200 sig_type=std_logic lab=vss}
-T {unit} 1240 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1350 400 0 0 {name=RF6 W=0.5 L=15 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1350 370 0 0 {name=l201 sig_type=std_logic lab=f6}
-C {devices/lab_pin.sym} 1350 430 0 0 {name=l202 sig_type=std_logic lab=vfb}
-C {devices/lab_pin.sym} 1330 400 0 0 {name=l203 sig_type=std_logic lab=vss}
-T {unit} 1390 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 400 0 0 {name=RF7 W=0.5 L=15 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1500 370 0 0 {name=l204 sig_type=std_logic lab=f7}
-C {devices/lab_pin.sym} 1500 430 0 0 {name=l205 sig_type=std_logic lab=f6}
-C {devices/lab_pin.sym} 1480 400 0 0 {name=l206 sig_type=std_logic lab=vss}
-T {unit} 1540 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1650 400 0 0 {name=RF8 W=0.5 L=15 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1650 370 0 0 {name=l207 sig_type=std_logic lab=f8}
-C {devices/lab_pin.sym} 1650 430 0 0 {name=l208 sig_type=std_logic lab=f7}
-C {devices/lab_pin.sym} 1630 400 0 0 {name=l209 sig_type=std_logic lab=vss}
-T {unit} 1690 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 400 0 0 {name=RF9 W=0.5 L=15 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1800 370 0 0 {name=l210 sig_type=std_logic lab=f9}
-C {devices/lab_pin.sym} 1800 430 0 0 {name=l211 sig_type=std_logic lab=f8}
-C {devices/lab_pin.sym} 1780 400 0 0 {name=l212 sig_type=std_logic lab=vss}
-T {unit} 1840 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1950 400 0 0 {name=RF10 W=0.5 L=15 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1950 370 0 0 {name=l213 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 1950 430 0 0 {name=l214 sig_type=std_logic lab=f9}
-C {devices/lab_pin.sym} 1930 400 0 0 {name=l215 sig_type=std_logic lab=vss}
-T {unit} 1990 390 0 0 0.2 0.2 {}
-T {feedback divider, 10 units, leaves room for the lvt PMOS pair at ss -40 C} 600 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 700 0 0 {name=MTA W=4 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 730 0 0 {name=l216 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 620 670 0 0 {name=l217 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 580 700 0 0 {name=l218 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 620 700 0 0 {name=l219 sig_type=std_logic lab=vdd}
-T {4 uA tail} 660 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 700 0 0 {name=MIA W=4 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 920 730 0 0 {name=l220 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 920 670 0 0 {name=l221 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 880 700 0 0 {name=l222 sig_type=std_logic lab=vfb}
-C {devices/lab_pin.sym} 920 700 0 0 {name=l223 sig_type=std_logic lab=vdd}
-T {long L lowers gm, so 1 pF of Miller cap is enough} 960 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 700 0 0 {name=MIB W=4 L=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 730 0 0 {name=l224 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 1220 670 0 0 {name=l225 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1180 700 0 0 {name=l226 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1220 700 0 0 {name=l227 sig_type=std_logic lab=vdd}
-T {matches MIA} 1260 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 900 0 0 {name=MLA W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 870 0 0 {name=l228 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 920 930 0 0 {name=l229 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 880 900 0 0 {name=l230 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 920 900 0 0 {name=l231 sig_type=std_logic lab=vss}
-T {mirror load, L 8 for gain} 960 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MLB W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 870 0 0 {name=l232 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 1220 930 0 0 {name=l233 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1180 900 0 0 {name=l234 sig_type=std_logic lab=na}
-C {devices/lab_pin.sym} 1220 900 0 0 {name=l235 sig_type=std_logic lab=vss}
-T {matches MLA} 1260 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 700 0 0 {name=MOUT W=20 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 730 0 0 {name=l236 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 1520 670 0 0 {name=l237 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1480 700 0 0 {name=l238 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 1520 700 0 0 {name=l239 sig_type=std_logic lab=vdd}
-T {output device, pfet_01v8 L 1 keeps o1 inside the first stage range} 1560 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=MSK W=6 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 870 0 0 {name=l240 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 1520 930 0 0 {name=l241 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1480 900 0 0 {name=l242 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1520 900 0 0 {name=l243 sig_type=std_logic lab=vss}
-T {30 uA class-A sink} 1560 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 700 0 0 {name=MPB W=10 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1820 730 0 0 {name=l244 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1820 670 0 0 {name=l245 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1780 700 0 0 {name=l246 sig_type=std_logic lab=d2}
-C {devices/lab_pin.sym} 1820 700 0 0 {name=l247 sig_type=std_logic lab=vdd}
-T {10 uA for the sink bias} 1860 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 900 0 0 {name=MNB W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1820 870 0 0 {name=l248 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1820 930 0 0 {name=l249 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1780 900 0 0 {name=l250 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1820 900 0 0 {name=l251 sig_type=std_logic lab=vss}
-T {sink bias diode} 1860 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 700 0 0 {name=CM W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 670 0 0 {name=l252 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 2100 730 0 0 {name=l253 sig_type=std_logic lab=zc}
-T {0.5 pF Miller cap, 7% overshoot with 20 pF load; 1 pF slows wake-up to 1 us} 2140 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2100 900 0 0 {name=RZ W=1 L=10 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2100 870 0 0 {name=l254 sig_type=std_logic lab=zc}
-C {devices/lab_pin.sym} 2100 930 0 0 {name=l255 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 2080 900 0 0 {name=l256 sig_type=std_logic lab=vss}
-T {3.5 kohm nulling resistor} 2140 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 700 0 0 {name=MPO W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 730 0 0 {name=l257 sig_type=std_logic lab=o1}
-C {devices/lab_pin.sym} 2420 670 0 0 {name=l258 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2380 700 0 0 {name=l259 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 2420 700 0 0 {name=l260 sig_type=std_logic lab=vdd}
-T {output device off in power-down} 2460 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=MNBD W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 870 0 0 {name=l261 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 2420 930 0 0 {name=l262 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2380 900 0 0 {name=l263 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 2420 900 0 0 {name=l264 sig_type=std_logic lab=vss}
-T {sink bias to vss in power-down} 2460 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 900 0 0 {name=MVD W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 870 0 0 {name=l265 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 2720 930 0 0 {name=l266 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2680 900 0 0 {name=l267 sig_type=std_logic lab=en_b}
-C {devices/lab_pin.sym} 2720 900 0 0 {name=l268 sig_type=std_logic lab=vss}
-T {vcm to vss in power-down} 2760 890 0 0 0.2 0.2 {}
+T {reference divider, 36 units of 10.4 kohm (4.8 uA), vref at 14 units (0.389 vdd) and ncas at 24} 600 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MRA W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1230 0 0 {name=l269 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 620 1170 0 0 {name=l270 sig_type=std_logic lab=vdd}
@@ -534,7 +396,148 @@ C {devices/capa.sym} 2700 -500 0 0 {name=CW1 m=1 value=20f footprint=1206 device
 C {devices/lab_pin.sym} 2700 -530 0 0 {name=l325 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 2700 -470 0 0 {name=l326 sig_type=std_logic lab=vss}
 T {gate line to the output mirrors, estimate} 2740 -510 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3000 700 0 0 {name=CW2 m=1 value=50f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 3000 670 0 0 {name=l327 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 3000 730 0 0 {name=l328 sig_type=std_logic lab=vss}
-T {vcm route, estimate} 3040 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 200 0 0 {name=MDS W=8 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 230 0 0 {name=l329 sig_type=std_logic lab=rt}
+C {devices/lab_pin.sym} 320 170 0 0 {name=l330 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l331 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 320 200 0 0 {name=l332 sig_type=std_logic lab=vdd}
+T {top switch, so vref and ncas fall to vss in power-down (hvt for leakage at 105 C)} 360 190 0 0 0.2 0.2 {}
+T {vcm buffer. An NMOS follower inside a unity-gain loop charges the 60 pF of TIA input capacitors on gate overdrive. Its gate has no Miller capacitor, so it rises from vss in about 60 ns, and the RC zero on the gate offsets the output pole. A class-AB PMOS output would have to pull its gate down from vdd through its Miller capacitor at every wake-up.} 600 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 600 0 0 {name=MTA W=5 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 630 0 0 {name=l333 sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 620 570 0 0 {name=l334 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 600 0 0 {name=l335 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 620 600 0 0 {name=l336 sig_type=std_logic lab=vdd}
+T {5 uA tail, half of MP1} 660 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 600 0 0 {name=MTB W=5 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 630 0 0 {name=l337 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 920 570 0 0 {name=l338 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 600 0 0 {name=l339 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 920 600 0 0 {name=l340 sig_type=std_logic lab=vdd}
+T {matches MTA} 960 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=RDEG W=0.5 L=60 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 570 0 0 {name=l341 sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 1200 630 0 0 {name=l342 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l343 sig_type=std_logic lab=vss}
+T {42 kohm across the split tails gives about 0.3 V of linear input range} 1240 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=MIA W=40 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 630 0 0 {name=l344 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 1520 570 0 0 {name=l345 sig_type=std_logic lab=sa}
+C {devices/lab_pin.sym} 1480 600 0 0 {name=l346 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 1520 600 0 0 {name=l347 sig_type=std_logic lab=vdd}
+T {wide, keeps MTA saturated at ss -40 C} 1560 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 600 0 0 {name=MIB W=40 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 630 0 0 {name=l348 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1820 570 0 0 {name=l349 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l350 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1820 600 0 0 {name=l351 sig_type=std_logic lab=vdd}
+T {feedback input, unity gain} 1860 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MLA W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 770 0 0 {name=l352 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 620 830 0 0 {name=l353 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 580 800 0 0 {name=l354 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 620 800 0 0 {name=l355 sig_type=std_logic lab=vss}
+T {mirror diode} 660 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=MLB W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 770 0 0 {name=l356 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 920 830 0 0 {name=l357 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 880 800 0 0 {name=l358 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 920 800 0 0 {name=l359 sig_type=std_logic lab=vss}
+T {matches MLA} 960 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MNG W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 870 0 0 {name=l360 sig_type=std_logic lab=gc}
+C {devices/lab_pin.sym} 1220 930 0 0 {name=l361 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l362 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 1220 900 0 0 {name=l363 sig_type=std_logic lab=vss}
+T {pulls the follower gate down} 1260 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 750 0 0 {name=MNC W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 720 0 0 {name=l364 sig_type=std_logic lab=fg}
+C {devices/lab_pin.sym} 1220 780 0 0 {name=l365 sig_type=std_logic lab=gc}
+C {devices/lab_pin.sym} 1180 750 0 0 {name=l366 sig_type=std_logic lab=ncas}
+C {devices/lab_pin.sym} 1220 750 0 0 {name=l367 sig_type=std_logic lab=vss}
+T {cascode, brings MNG drain near MLA drain and vcm within 10 mV of vref} 1260 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 900 0 0 {name=MNP W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 870 0 0 {name=l368 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 1520 930 0 0 {name=l369 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 900 0 0 {name=l370 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1520 900 0 0 {name=l371 sig_type=std_logic lab=vss}
+T {copy of MLB into MPM} 1560 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 750 0 0 {name=MNPC W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 720 0 0 {name=l372 sig_type=std_logic lab=pm}
+C {devices/lab_pin.sym} 1520 780 0 0 {name=l373 sig_type=std_logic lab=pc}
+C {devices/lab_pin.sym} 1480 750 0 0 {name=l374 sig_type=std_logic lab=ncas}
+C {devices/lab_pin.sym} 1520 750 0 0 {name=l375 sig_type=std_logic lab=vss}
+T {matches MNC} 1560 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 800 0 0 {name=MPM W=20 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 830 0 0 {name=l376 sig_type=std_logic lab=pm}
+C {devices/lab_pin.sym} 1820 770 0 0 {name=l377 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1780 800 0 0 {name=l378 sig_type=std_logic lab=pm}
+C {devices/lab_pin.sym} 1820 800 0 0 {name=l379 sig_type=std_logic lab=vdd}
+T {mirror diode, L 2 keeps its pole far above the crossover} 1860 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 800 0 0 {name=MPG W=20 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 830 0 0 {name=l380 sig_type=std_logic lab=fg}
+C {devices/lab_pin.sym} 2120 770 0 0 {name=l381 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2080 800 0 0 {name=l382 sig_type=std_logic lab=pm}
+C {devices/lab_pin.sym} 2120 800 0 0 {name=l383 sig_type=std_logic lab=vdd}
+T {pulls the follower gate up} 2160 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 600 0 0 {name=RZ W=1 L=120 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2100 570 0 0 {name=l384 sig_type=std_logic lab=fg}
+C {devices/lab_pin.sym} 2100 630 0 0 {name=l385 sig_type=std_logic lab=fz}
+C {devices/lab_pin.sym} 2080 600 0 0 {name=l386 sig_type=std_logic lab=vss}
+T {39 kohm, zero near 6 MHz adds phase with the hold-high load} 2140 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 600 0 0 {name=CG W=18 L=18 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 570 0 0 {name=l387 sig_type=std_logic lab=fz}
+C {devices/lab_pin.sym} 2400 630 0 0 {name=l388 sig_type=std_logic lab=vss}
+T {0.65 pF dominant pole, crossover near 4 MHz with hold high} 2440 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 800 0 0 {name=MF W=80 L=0.15 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 770 0 0 {name=l389 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2420 830 0 0 {name=l390 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 2380 800 0 0 {name=l391 sig_type=std_logic lab=fg}
+C {devices/lab_pin.sym} 2420 800 0 0 {name=l392 sig_type=std_logic lab=vss}
+T {follower, wide so its gate stays 0.36 V below vdd at ss -40 C} 2460 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 800 0 0 {name=MSKA W=10 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 770 0 0 {name=l393 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 2720 830 0 0 {name=l394 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2680 800 0 0 {name=l395 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 2720 800 0 0 {name=l396 sig_type=std_logic lab=vss}
+T {55 uA sink with MSKB, fixed because the pair currents add up to the tails} 2760 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 800 0 0 {name=MSKB W=10 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 770 0 0 {name=l397 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 3020 830 0 0 {name=l398 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2980 800 0 0 {name=l399 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 3020 800 0 0 {name=l400 sig_type=std_logic lab=vss}
+T {matches MSKA} 3060 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 1000 0 0 {name=MPMO W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 1030 0 0 {name=l401 sig_type=std_logic lab=pm}
+C {devices/lab_pin.sym} 2720 970 0 0 {name=l402 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2680 1000 0 0 {name=l403 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2720 1000 0 0 {name=l404 sig_type=std_logic lab=vdd}
+T {PMOS mirror gate to vdd in power-down} 2760 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1000 0 0 {name=MGD W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 970 0 0 {name=l405 sig_type=std_logic lab=fg}
+C {devices/lab_pin.sym} 3020 1030 0 0 {name=l406 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2980 1000 0 0 {name=l407 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 3020 1000 0 0 {name=l408 sig_type=std_logic lab=vss}
+T {follower gate to vss in power-down} 3060 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 1000 0 0 {name=MNAD W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3320 970 0 0 {name=l409 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 3320 1030 0 0 {name=l410 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3280 1000 0 0 {name=l411 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 3320 1000 0 0 {name=l412 sig_type=std_logic lab=vss}
+T {mirror gate to vss in power-down} 3360 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 1000 0 0 {name=MNBD W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 970 0 0 {name=l413 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 3620 1030 0 0 {name=l414 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3580 1000 0 0 {name=l415 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 3620 1000 0 0 {name=l416 sig_type=std_logic lab=vss}
+T {mirror gate to vss in power-down} 3660 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 1000 0 0 {name=MVD W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3920 970 0 0 {name=l417 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 3920 1030 0 0 {name=l418 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3880 1000 0 0 {name=l419 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 3920 1000 0 0 {name=l420 sig_type=std_logic lab=vss}
+T {vcm to vss in power-down} 3960 990 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3300 800 0 0 {name=CW2 m=1 value=50f footprint=1206 device="wire load estimate"}
+C {devices/lab_pin.sym} 3300 770 0 0 {name=l421 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 3300 830 0 0 {name=l422 sig_type=std_logic lab=vss}
+T {vcm route, estimate} 3340 790 0 0 0.2 0.2 {}

@@ -9,14 +9,15 @@ vcm settling with the TIA inputs in hold
 1 What failed
 =============
 
-The startup bench now loads vcm with its real next stages: the vcm pins
-of both TIAs, held with hold high as in the settle step, and the rf bias
+The startup bench loads vcm with its real next stages: the vcm pins of
+both TIAs, held with hold high as in the settle step, and the rf bias
 resistor with the 20 pF coupling capacitor to a 50 ohm source. The
-current outputs still settle in 89 to 271 ns, but vcm misses the
+current outputs still settled in 89 to 271 ns, but vcm missed the
 1000 ns row at every corner. The figures were printed by
 ``make netlist && signoff sim signoff/pickup_mixer.toml startup --corner C -j 1``.
 
-The table below gives vcm_settle_ns (release case) for each corner.
+The table below gives vcm_settle_ns (release case) of the first buffer,
+a two-stage amplifier with a PMOS output and a 2:1 feedback divider.
 
 =========  =======  =============
 Corner     vcm (V)  vcm_settle_ns
@@ -34,43 +35,56 @@ figure was 712 to 799 ns.
 
 With hold high, the two 86 x 86 um input capacitors of each TIA sit on
 vcm through the hold switches, about 60 pF in all, three times the
-stand-in. At typical the first stage needs about 230 ns to pull o1 from
-vdd before the output device conducts, vcm then slews at 200 to 300 uA
-and passes 0.7 V 535 ns after en, overshoots to 0.817 V and rings near
-1 MHz. The loop gain, opened at the feedback input with the bench loads
-in place, crosses unity at 0.82 to 0.99 MHz with 40 to 45 degrees of
-margin over the three corners (80 degrees with hold low). The output
-pole, set by the output stage at about 40 uA and 60 pF, sits close to the
-crossover. Even a well-damped loop at that crossover would need about
-800 ns to reach 1% after the slew.
+stand-in. At typical the first stage needed about 230 ns to pull the
+output gate from vdd before the output device conducted. vcm then slewed
+at 200 to 300 uA, overshot to 0.817 V and rang near 1 MHz. The loop gain,
+opened at the feedback input with the bench loads in place, crossed unity
+at 0.82 to 0.99 MHz with 40 to 45 degrees of margin (80 degrees with hold
+low), because the output pole, set by about 40 uA in the output device
+and 60 pF, sat close to the crossover.
+
+Sizing within that topology did not help. The best of eight trials
+(150 uA sink, 100 / 1 um output device, 8 uA tail, 1 pF) gave 1037 to
+1104 ns.
 
 3 Fix
 =====
 
-The bias cell has not been changed yet. Device sizes in the present
-topology were tried on a copy of the cell netlist, release case only,
-and none reached 1000 ns at every corner. The table below lists the
-trials (vcm_settle_ns).
+The buffer is now an lvt NMOS follower inside a unity-gain loop
+(vcm-buffer.rst gives the circuit). The follower charges the input
+capacitors on gate overdrive, and a series RC on its gate adds a zero
+near 6 MHz that offsets the output pole, so the loop crosses over at 4.0
+to 4.4 MHz with hold high. vcm comes within 1% about 200 ns after the
+current reference is up and overshoots its final value by at most 2 mV.
 
-==================================================  =======  =========  ========
-Change                                              typical  slow_cold  fast_hot
-==================================================  =======  =========  ========
-none                                                1769     1410       1471
-sink 90 uA (MSK 18 / 2 um)                          1258     1147       1292
-Miller capacitor 1 pF                               1623     1764       1741
-tail 8 uA                                           1564     1123       1609
-nulling resistor 140 kohm                           1140     1250       1170
-sink 90 uA, MOUT 60 / 1 um                          1074     1099       1059
-sink 90 uA, MOUT 60 / 1 um, tail 8 uA               1159     1003       1002
-sink 150 uA, MOUT 100 / 1 um, tail 8 uA, 1 pF       1037     1041       1104
-==================================================  =======  =========  ========
+The table below gives the startup figures of the new buffer.
 
-The output stage must keep its pole above twice a crossover of several
-MHz with 60 pF on vcm, which needs a transconductance near 1.5 mS, and
-the first stage must move o1 from vdd much faster than 4 uA allows. A
-class-AB output stage, or a follower output with the loop closed at
-unity gain, can meet both without a large quiescent current. The other
-way is to take the load away, for example by having hold short each TIA
-input pair without tying it to vcm, which moves the problem into the
-TIA and its common-mode loop. Either change must be checked again with
-cm_loop and this bench.
+=========  =======  =============  ===========
+Corner     vcm (V)  vcm_settle_ns  settle_ns
+=========  =======  =============  ===========
+typical    0.698    318            127
+slow_cold  0.656    470            267
+fast_hot   0.739    230            85
+=========  =======  =============  ===========
+
+At slow_cold more than half of the 470 ns is the start of the current
+reference. The current outputs settle 3 to 4 ns sooner than before,
+because the mirror line d2 drives fewer gates, and the power-on reset
+thresholds are unchanged within 1 mV. Six mismatch draws at each corner
+moved vcm_settle_ns by less than 20 ns.
+
+The loop was opened at the feedback gate by a series source in a scratch
+copy of the startup deck, with the supplies steady and en high. The
+table below gives crossover and phase margin for both hold states.
+
+=========  ==================  ==================
+Corner     hold high           hold low
+=========  ==================  ==================
+typical    4.16 MHz, 70 deg    7.15 MHz, 116 deg
+slow_cold  4.39 MHz, 85 deg    7.59 MHz, 125 deg
+fast_hot   3.99 MHz, 56 deg    7.22 MHz, 106 deg
+=========  ==================  ==================
+
+The gain margin is at least 27 dB with hold high and 14 dB with hold
+low. The lowest margin over six mismatch draws at fast_hot was
+53 degrees.

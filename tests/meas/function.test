@@ -43,6 +43,11 @@ test function-unsettled "a 20 mV tail reads 5.73 mV at ready" -body {
     list [near [dict get $figures ready_error_i_mv] 5.73 0.1] [near [dict get $figures ready_error_mv] 5.73 0.1]
 } -result {1 1}
 
+test function-unsettled-q "the worse of I and Q at ready when Q is the worse" -body {
+    set figures [function::measure $cases/late_q.txt $cases/stimulus.txt]
+    list [near [dict get $figures ready_error_i_mv] 0.0 0.1] [near [dict get $figures ready_error_mv] 2.87 0.1]
+} -result {1 1}
+
 test function-early-window "a window starting too soon after ready fails" -setup {
     set stimulus [makeFile [string map {3.1e-6 2.4e-6} [viewFile $cases/stimulus.txt]] early.txt]
 } -body {

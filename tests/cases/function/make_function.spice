@@ -10,6 +10,8 @@
 *   known.txt     hold offsets I +4, Q -6 mV; settled at ready
 *   unsettled.txt hold offsets I -7, Q +2 mV; I carries a 20 mV tail
 *                 with 100 ns time constant from lo_en, 5.73 mV at ready
+*   late_q.txt    as known.txt with a 10 mV tail of 100 ns on Q, 2.87 mV
+*                 at ready
 .param h=1.8 w={2*3.141592653589793*2e6}
 .param ai={10m * 10**(19/20)} aq={10m * 10**(18/20)}
 
@@ -24,6 +26,8 @@ r1 i 0 1k
 r2 q 0 1k
 r3 i2 0 1k
 r4 q2 0 1k
+bq3 q3 0 v = time < 2.21u ? -6m : {aq} * cos({w} * time + 0.3 + 3.141592653589793/2) + 10m * exp(-(time - 2.2u) / 100n)
+r5 q3 0 1k
 
 .control
 set wr_vecnames
@@ -36,6 +40,9 @@ wrdata known.txt out_i out_q lo_en ready
 let out_i = v(i2)
 let out_q = v(q2)
 wrdata unsettled.txt out_i out_q lo_en ready
+let out_i = v(i)
+let out_q = v(q3)
+wrdata late_q.txt out_i out_q lo_en ready
 echo "if_frequency 2e6" > stimulus.txt
 echo "source_amplitude 0.01" >> stimulus.txt
 echo "clock_frequency 16e6" >> stimulus.txt
