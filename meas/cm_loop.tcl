@@ -51,14 +51,7 @@ proc cm_loop::ratio {columns case} {
                               [loop::complex $columns sense_return_$case]]
     set input [loop::multiply [loop::complex $columns input_forward_$case] \
                               [loop::complex $columns input_return_$case]]
-    lassign [cm_loop::combine $sense $input] re im
-    set minus_re {}
-    set minus_im {}
-    foreach r $re i $im {
-        lappend minus_re [expr {-$r}]
-        lappend minus_im [expr {-$i}]
-    }
-    return [list $minus_re $minus_im]
+    return [loop::negate {*}[cm_loop::combine $sense $input]]
 }
 
 # Sign and size of the loop gain at the lowest frequency; the sign is

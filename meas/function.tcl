@@ -61,7 +61,5 @@ proc function::measure {record_path stimulus_path} {
 if {[info script] eq $::argv0} {
     set folder $::env(SIGNOFF_DIR)
     set figures [function::measure [file join $folder function.txt] [file join $folder function_stimulus.txt]]
-    dict for {name value} $figures {
-        record::figure $name $value
-    }
+    record::figures $figures
 }

@@ -28,7 +28,5 @@ proc gain::measure {record_path stimulus_path} {
 if {[info script] eq $::argv0} {
     set folder $::env(SIGNOFF_DIR)
     set figures [gain::measure [file join $folder gain.txt] [file join $folder gain_stimulus.txt]]
-    dict for {name value} $figures {
-        record::figure $name $value
-    }
+    record::figures $figures
 }

@@ -49,7 +49,5 @@ if {[info script] eq $::argv0} {
     set figures [noise::estimate [file join $folder noise.txt] [file join $folder noise_tia.txt] \
         [file join $folder noise_pair.txt] [file join $folder noise_stimulus.txt] $::env(SIGNOFF_TEMP)]
     puts "note: nf_dsb_db is an estimate from .noise with one switch pair held on"
-    dict for {name value} $figures {
-        record::figure $name $value
-    }
+    record::figures $figures
 }

@@ -32,7 +32,5 @@ proc powerdown::measure {record_path stimulus_path} {
 if {[info script] eq $::argv0} {
     set folder $::env(SIGNOFF_DIR)
     set figures [powerdown::measure [file join $folder powerdown.txt] [file join $folder powerdown_stimulus.txt]]
-    dict for {name value} $figures {
-        record::figure $name $value
-    }
+    record::figures $figures
 }

@@ -111,6 +111,12 @@ proc record::figure {name value {format %.6g}} {
     puts [format "%s = $format" $name $value]
 }
 
+proc record::figures {figures} {
+    dict for {name value} $figures {
+        record::figure $name $value
+    }
+}
+
 # ------------------------------------------------------------------
 # Signals on a non-uniform time grid
 # ------------------------------------------------------------------

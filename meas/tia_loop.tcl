@@ -29,7 +29,10 @@ proc loop::multiply {first second} {
 # the product goes once round the loop, and negative feedback reads
 # positive at low frequency
 proc loop::return_ratio {forward back} {
-    lassign [loop::multiply $forward $back] re im
+    return [loop::negate {*}[loop::multiply $forward $back]]
+}
+
+proc loop::negate {re im} {
     set minus_re {}
     set minus_im {}
     foreach r $re i $im {

@@ -73,7 +73,5 @@ proc trim::measure {record_path stimulus_path} {
 if {[info script] eq $::argv0} {
     set folder $::env(SIGNOFF_DIR)
     set figures [trim::measure [file join $folder trim.txt] [file join $folder trim_stimulus.txt]]
-    dict for {name value} $figures {
-        record::figure $name $value
-    }
+    record::figures $figures
 }

@@ -37,7 +37,5 @@ proc trim_lo::measure {record_path stimulus_path} {
 if {[info script] eq $::argv0} {
     set folder $::env(SIGNOFF_DIR)
     set figures [trim_lo::measure [file join $folder trim_lo.txt] [file join $folder trim_lo_stimulus.txt]]
-    dict for {name value} $figures {
-        record::figure $name $value
-    }
+    record::figures $figures
 }
