@@ -13,6 +13,11 @@ namespace eval pick {}
 # ------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------
+# ngspice writes nan and inf for a failed point, which Tcl reads as doubles
+proc record::finite {word} {
+    expr {[string is double -strict $word] && ![regexp -nocase {nan|inf} $word]}
+}
+
 proc record::load {path} {
     if {![file exists $path]} {
         error "record $path: missing"
@@ -54,7 +59,7 @@ proc record::load {path} {
             error "record $path: line $number has [llength $fields] fields, expected $width (truncated or garbled)"
         }
         foreach name $names field $fields {
-            if {![string is double -strict $field]} {
+            if {![record::finite $field]} {
                 error "record $path: line $number: '$field' is not a number"
             }
             dict lappend columns $name [expr {double($field)}]
@@ -88,7 +93,7 @@ proc record::settings {path} {
     foreach line $lines {
         incr number
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 1]]} {
+        if {[llength $fields] != 2 || ![record::finite [lindex $fields 1]]} {
             error "settings $path: line $number is not a name and a number: '$line'"
         }
         dict set settings {*}$fields

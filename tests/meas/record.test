@@ -53,6 +53,18 @@ test record-complex "a complex vector reads as two columns" -setup {
     list [record::column $columns out:re] [record::column $columns out:im]
 } -result {{2.0 5.0} {3.0 6.0}}
 
+test record-nan "a record holding nan fails with its line" -setup {
+    set path [makeFile "time v\n0 1\n1 nan\n" nan.txt]
+} -body {
+    record::load $path
+} -returnCodes error -match glob -result "*line 3: 'nan' is not a number*"
+
+test settings-inf "a setting of inf fails" -setup {
+    set path [makeFile "supply inf\n" infinite.txt]
+} -body {
+    record::settings $path
+} -returnCodes error -match glob -result "*line 1 is not a name and a number*"
+
 test settings-garbled "a settings line without a number fails" -setup {
     set path [makeFile "supply 1.8\nstop soon\n" settings.txt]
 } -body {
