@@ -28,9 +28,10 @@ the plan (R1 to R8) and of a second one (C1 to C4).
        feedback for common mode (about +280 while parked). A weak
        resistive-sense loop loses and the outputs latch at a rail.
      - high
-     - The first stage has its own common-mode rejection and the
-       resistive-sense loop acts on it. The net loop stays negative to
-       60 MHz.
+     - The first stage is a PMOS pair under a head source whose NMOS
+       sinks are all driven by the resistive-sense loop, so the loop acts
+       on the first stage and no fixed share can hold a latch. An NMOS
+       tail has no headroom at a 0.7 V input common mode.
      - cm_loop: loop broken with the Rf and Cf paths inside, sign and
        size of the DC loop gain, margin, and a 50 mV kick settling
        within 10 mV in 200 ns, parked and running.
@@ -48,9 +49,11 @@ the plan (R1 to R8) and of a second one (C1 to C4).
      - A truncating sign-magnitude search leaves a residual of up to one
        LSB, 9.2 mV worst case against the 8 mV limit.
      - medium
-     - The DAC carries a half-LSB pre-offset in the sign's direction, so
-       the residual is within LSB/2. The comparator is designed for
-       1.0 mV sigma.
+     - The DAC adds a half-LSB step in the sign's direction once the
+       search is done, so the residual is within LSB/2. With the half
+       LSB present in every comparison, as first planned, the residual
+       still reached one LSB. The comparator is designed for 1.0 mV
+       sigma.
      - Icarus search test, offset swept over the DAC range in 0.1 mV
        steps, residual within LSB/2, known answer at 1.9 LSB.
        Comparator bench at every corner.
@@ -77,7 +80,9 @@ the plan (R1 to R8) and of a second one (C1 to C4).
      - medium
      - A power-on reset from the bias block is ORed with pd; unused
        states return to reset.
-     - Icarus test from random register states.
+     - Icarus test from random register states. The recorded gate-level
+       run of a vdd ramp with pd held low is not made yet and stands in
+       the pending list.
    * - R7
      - A mirror gate isolated by a pass switch keeps its active level on
        its capacitance for milliseconds after pd rises.
