@@ -1,0 +1,91 @@
+# pickup_mixer
+
+pickup_mixer is a SKY130 hard macro for an industrial sensor-node radio: a
+433.92 MHz quadrature passive down-converter with I/Q transimpedance
+amplifiers, a power-down pin and an offset trim that runs at every
+wake-up. Its switching core is duty-generator-less. Each mixer path is a
+series pair of nfet_01v8_lvt switches driven by two 50% LO phases a quarter
+period apart, so the pair conducts only during their overlap, 25% of the
+period, with no AND gate. The leaf cells are xschem schematics, the top
+level is SPICE, the sequencer is SystemVerilog, and the measurements are
+Tcl.
+
+## 1 Block diagram
+
+```
+rf_in ──┤20 pF├── rf ──┬── I+ pair (lo0, lo270) ──┐
+    20 kohm to vcm ────┼── I- pair (lo180, lo90) ─┴─ TIA I ─┬─ if_ip, if_in
+                       ├── Q+ pair (lo90, lo0) ───┐         └─ comparator I ─┐
+                       └── Q- pair (lo270, lo180) ┴─ TIA Q ─┬─ if_qp, if_qn  │
+                                                            └─ comparator Q ─┤
+lo_0..lo_270 ── lo_chain x4 ── final drivers with park                      │
+                                 trim DAC I, Q at the TIA inputs ◄──────────┤
+pd, clk ── clock gate ── sequencer ◄── por_n ── bias ── vcm, 10 uA lines    │
+                            ▲                                               │
+                            └──────────────── decisions ────────────────────┘
+```
+
+The blocks are listed below.
+
+| Block | View | Function |
+|---|---|---|
+| lo_chain | xschem | LO input buffer, held by its first gate in power-down |
+| mixer_core | xschem | 8 series-pair switches and the 4 final LO drivers with park |
+| tia | xschem | two-stage inverter-based TIA, Rf 2.2 kohm, Cf 4.45 pF, hold switches, CM loop |
+| trim_dac | xschem | signed 5-bit current DAC, half LSB added after the search |
+| comparator | xschem | StrongARM latch and SR latch |
+| bias | xschem | current reference with start-up, power-on reset, vcm buffer |
+| pickup_mixer | SPICE | top level with the rf coupling and bias network and kit interface cells |
+| sequencer | SystemVerilog | wake-up and trim search, with cosim, gate-level and tied views |
+
+## 2 Results
+
+All figures are from the schematics with estimated wire loads; no block
+is drawn yet. Each figure names the run that made it.
+
+RESULTS_TABLE
+
+## 3 Set-up and use
+
+Two commands do all the set-up on a fresh machine with the tools below on
+PATH and the sky130A PDK under PDK_ROOT (default /opt/pdk):
+
+```
+make signoff    # builds the netlists and sequencer views, then signs off each configuration
+make test       # measurement and logic tests, then make signoff
+```
+
+.ci/run installs what is missing from Debian's packages, then runs
+`make test`, and prints the minutes of each bench after the sign-off.
+
+The project needs `signoff`, the project's sign-off tool, which runs every
+bench at the corners of signoff/pickup_mixer.limits.toml and holds each
+figure to its row. Only a last line SIGNOFF PASS is signed off. A last line
+SIGNOFF OPEN means that every failing item stands in signoff/pending, each
+with its reason; the macro is not signed off while any does.
+
+Other tools: ngspice 45 with XSPICE d_cosim and its Icarus bridge
+(ivlng), Icarus Verilog 13, yosys with read_slang, xschem 3.4, and tclsh
+8.6 with tcltest.
+
+One bench runs at one corner while working, for example:
+
+```
+make all && signoff sim signoff/pickup_mixer.toml gain --corner typical
+```
+
+## 4 Files
+
+The tree is laid out as follows.
+
+| Path | Contents |
+|---|---|
+| xschem/ | leaf cell schematics and symbols |
+| spice/ | top level and the cosim view of the sequencer |
+| rtl/ | sequencer RTL |
+| scripts/ | synthesis and SPICE conversion of the sequencer (generators), bench minutes |
+| benches/ | ngspice testbenches, with shared drivers and the tied sequencer view in common/ |
+| meas/ | Tcl measurements run after each bench |
+| tests/ | tcltest suites (meas/), Icarus tests (rtl/), records and their generating decks (cases/) |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/ | datasheet, design review and notes on design failures |
