@@ -6,7 +6,7 @@ PDK      ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 export PDK_ROOT PDK
 
-CELLS    := lo_chain mixer_core tia trim_dac comparator bias
+CELLS    := lo_rail lo_chain mixer_core tia trim_dac comparator bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))

@@ -42,6 +42,10 @@ cready ready 0 10f
 * The coupling cap starts empty, as after power-up
 .ic v(xdut.rf)=0
 
+* only what the measurement reads is kept in memory: all nodes took
+* about 4 GB a run
+.save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.lo_en) v(ready) v(vdd) i(vdd)
+
 .control
 * the output step sets the record grid, the limit step the accuracy
 tran 50p $&stop 0 50p

@@ -20,7 +20,7 @@
 * The bench drivers have a supply of their own, so i(vdd) is the macro's.
 vdd  vdd  0 {vdd}
 vdrv vdrv 0 {vdd}
-xclk clk vdrv 0 clk_drive fclk={fclk}
+xclk clk vdrv 0 clk_drive_sine fclk={fclk}
 * The LO starts 100 ns before the averaging window, which keeps the run
 * short. The bias state that power-down must remove does not depend on it.
 xlo  lo_0 lo_90 lo_180 lo_270 vdrv 0 lo_drive flo={flo} start={start - 100n}
@@ -41,6 +41,9 @@ cin if_in 0 1p
 cqp if_qp 0 1p
 cqn if_qn 0 1p
 cready ready 0 10f
+
+* only what the measurement reads is kept in memory
+.save v(pd) v(ready) v(vdd) i(vdd)
 
 .control
 tran 0.5n $&stop 0 100p

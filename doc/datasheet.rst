@@ -46,7 +46,10 @@ the LO, the Q output leads the I output by 90 degrees.
 
 In power-down the bias lines are driven to their off rails, the clock is
 gated at the macro input and the LO buffers are held by their first gate,
-so running LO and clock inputs draw nothing from vdd.
+so running LO and clock inputs draw nothing from vdd. The LO buffers and
+the final LO drivers run from their own rail, vlo, which an hvt header
+cuts off in power-down; their wide PMOS would otherwise leak most of the
+power-down current at the fast corner.
 
 4 Wake-up procedure
 ===================

@@ -35,6 +35,18 @@ rs s p 100
 xb p vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 .ends clk_drive
 
+* The same clock from a sine, squared by the kit buffer. A pulse source
+* puts a breakpoint on each edge; with the macro in power-down and the
+* gate-level sequencer in reset, ngspice stopped on "timestep too small"
+* at the second falling one after pd rose (SPARSE and KLU, gear and trap).
+* The sine has no breakpoints, and the buffer still gives the pin a real
+* edge.
+.subckt clk_drive_sine clk vdd vss params: fclk=16e6
+vp s vss sin({vdd/2} {vdd/2} {fclk} 0 0 -90)
+rs s p 100
+xb p vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
+.ends clk_drive_sine
+
 * ------------------------------------------------------------------
 * Power-down pin, falling at time fall and rising again at time rise
 * ------------------------------------------------------------------

@@ -18,17 +18,18 @@ rf_in ──┤20 pF├── rf ──┬── I+ pair (lo0, lo270) ──┐
                        ├── Q+ pair (lo90, lo0) ───┐         └─ comparator I ─┐
                        └── Q- pair (lo270, lo180) ┴─ TIA Q ─┬─ if_qp, if_qn  │
                                                             └─ comparator Q ─┤
-lo_0..lo_270 ── lo_chain x4 ── final drivers with park                      │
-                                 trim DAC I, Q at the TIA inputs ◄──────────┤
-pd, clk ── clock gate ── sequencer ◄── por_n ── bias ── vcm, 10 uA lines    │
-                            ▲                                               │
-                            └──────────────── decisions ────────────────────┘
+lo_0..lo_270 ── lo_chain x4 ── final drivers with park (vlo: lo_rail)        │
+                                 trim DAC I, Q at the TIA inputs ◄───────────┤
+pd, clk ── clock gate ── sequencer ◄── por_n ── bias ── vcm, 10 uA lines     │
+                            ▲                                                │
+                            └──────────────── decisions ─────────────────────┘
 ```
 
 The blocks are listed below.
 
 | Block | View | Function |
 |---|---|---|
+| lo_rail | xschem | hvt header and decap: the LO path's supply vlo, off in power-down |
 | lo_chain | xschem | LO input buffer, held by its first gate in power-down |
 | mixer_core | xschem | 8 series-pair switches and the 4 final LO drivers with park |
 | tia | xschem | two-stage inverter-based TIA, Rf 2.2 kohm, Cf 4.45 pF, hold switches, CM loop |
@@ -43,7 +44,26 @@ The blocks are listed below.
 All figures are from the schematics with estimated wire loads; no block
 is drawn yet. Each figure names the run that made it.
 
-RESULTS_TABLE
+The figures below come from `signoff sim` runs of single benches on
+2026-12-23, on the circuit of this commit unless a row says otherwise; the
+whole `signoff run` in CI had not finished on this commit when they were
+written. The stretch rows (noise, offset with the LO running) are unmet.
+
+| Row | typical | slow_cold | fast_hot | Limit | Run |
+|---|---|---|---|---|---|
+| conv_gain (gain bench) | 20.05 dB | 20.81 dB | 18.80 dB | at least 16 dB | signoff sim gain, each corner |
+| iq_phase | 0.42 deg | 0.05 deg | 0.002 deg | at most 2 deg | signoff sim gain, each corner |
+| function_typical | 20.03 dB | | | at least 16 dB | signoff sim function --corner typical |
+| active_power | 10.60 mW | | | at most 20 mW | signoff sim function --corner typical |
+| function_hold_offset | 2.45 mV (worse of 2 samples) | | | at most 8 mV | signoff sim function --corner typical |
+| function_ready_settled | 5.38 mV | | | at most 10 mV | signoff sim function --corner typical |
+| wakeup (function bench) | 2.151 us | | | at most 3 us | signoff sim function --corner typical |
+| pd_current | 0.026 uA | 0.008 uA | 4.23 uA | at most 5 uA | signoff sim powerdown, three corners |
+| offset_after (trim, 60 samples) | at most 2.68 mV over the corners | | | at most 8 mV | signoff run of commit b5447db, before the vcm buffer and lo_rail changes |
+| tia_loop phase margin | 76.7 deg | 70.8 deg | 74.9 deg | own row | CI run of commit 008d17f, before lo_rail |
+| cm_loop phase margin | 66.7 deg | 61.8 deg | 63.2 deg | own row | CI run of commit 008d17f |
+| vcm_loop phase margin | 70.1 deg | 85.1 deg | 56.0 deg | own row | CI run of commit 008d17f |
+| nf_dsb (estimate) | 13.7 dB | 14.2 dB | 13.0 dB | stretch 12 dB, unmet | CI run of commit 008d17f |
 
 ## 3 Set-up and use
 
