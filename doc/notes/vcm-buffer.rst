@@ -14,7 +14,7 @@ a 2:1 feedback divider. With a 20 / 0.5 um output device, a 20 uA load
 step on vcm gave 23 ohm at typical but 308 ohm at fast_hot (500 ohm for a
 sinking step). With a 1 pF Miller capacitor vcm took 1.07 us after en to
 come within 1% at fast_hot, and 1.4 to 1.8 us once the TIA inputs loaded
-it (vcm-tia-load.rst).
+it (note "vcm settling with the TIA inputs in hold").
 
 The follower buffer that replaced it first had 20 to 25 dB of DC loop
 gain, and vcm sat 24 mV below vref at slow_cold and 15 mV above it at

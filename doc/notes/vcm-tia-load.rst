@@ -51,7 +51,7 @@ Sizing within that topology did not help. The best of eight trials
 =====
 
 The buffer is now an lvt NMOS follower inside a unity-gain loop
-(vcm-buffer.rst gives the circuit). The follower charges the input
+(the note "vcm output resistance, wake-up time and offset" gives the circuit). The follower charges the input
 capacitors on gate overdrive, and a series RC on its gate adds a zero
 near 6 MHz that offsets the output pole, so the loop crosses over at 4.0
 to 4.4 MHz with hold high. vcm comes within 1% about 200 ns after the
