@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 620 -270 0 0 {name=l9 sig_type=std_logic lab=vlo}
 C {devices/lab_pin.sym} 620 -330 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l11 sig_type=std_logic lab=sleep}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {header: about 8 ohm at typical for the 2 mA mean LO current; hvt leaks about 2.4 pA/um at ff, 105 C, where pfet_01v8 leaks 75 nA/um} 660 -310 0 0 0.2 0.2 {}
+T {header: about 6 ohm on at ff (op of a 10 um device scaled), for an estimated 2 mA mean LO current; off, hvt leaks about 24 pA/um at ff, 105 C, where pfet_01v8 leaks 75 nA/um} 660 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -150 0 0 {name=MDC W=10 L=4 nf=1 mult=80 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -180 0 0 {name=l13 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 -120 0 0 {name=l14 sig_type=std_logic lab=vss}
