@@ -6,7 +6,10 @@ comparator offset search between TIA-like sources
 * ------------------------------------------------------------------
 * Supply, clock and sources
 * ------------------------------------------------------------------
-.param vd=0 vcm=0.7
+* The inputs sit at 0.6 V, the lowest TIA output common mode of the three
+* corners (0.605 V at slow_cold, 0.69 V at typical, 0.735 V at fast_hot in
+* the trim bench), where the pair has the least overdrive and decides slowest.
+.param vd=0 vcm=0.6
 vsupply vdd 0 {vdd}
 
 * 16 MHz clock, high from 10 ns to 72.5 ns, through a kit buffer

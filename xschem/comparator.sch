@@ -35,18 +35,18 @@ C {devices/lab_pin.sym} 520 -220 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 480 -250 0 0 {name=l15 sig_type=std_logic lab=clk_b}
 C {devices/lab_pin.sym} 520 -250 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {drives the tail and four reset gates} 560 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 W=8 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M1 W=16 L=4 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l17 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l18 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l19 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {input pair, 64 um2 each gives 0.59 mV sigma (A_VT 3.36 mV um)} 260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M2 W=8 L=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {input pair, lvt: inputs sit at 0.6 V at slow_cold, 64 um2 each for matching} 260 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 0 0 0 {name=M2 W=16 L=4 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l21 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l22 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l23 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {NMOS pair, pfet_01v8 needs 1.1 V Vsg at ss -40 C, no room at 0.7 V} 560 -10 0 0 0.2 0.2 {}
+T {W/L 4 decides 1 mV in 8 ns at ss -40 C; pfet_01v8 has no room} 560 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 350 150 0 0 {name=MT W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 370 120 0 0 {name=l25 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 370 180 0 0 {name=l26 sig_type=std_logic lab=vss}

@@ -40,3 +40,11 @@ The comparator uses an nfet_01v8 pair under a tail switch. At slow_cold
 the pair sees about 0.1 V of overdrive and works near weak inversion,
 which raises its gm/I and divides the latch offset further. The same
 threshold sets the choice of pfet_01v8_lvt for the bias mirrors.
+
+4 Later change
+==============
+
+The inputs do not sit at 0.7 V at every corner: the TIA outputs sit at
+0.605 V at slow_cold, and there the nfet_01v8 pair made no decision in
+the clock's high phase. The pair is now nfet_01v8_lvt; see the note "The
+trim runs to full scale at slow_cold".
