@@ -44,30 +44,31 @@ The blocks are listed below.
 All figures are from the schematics with estimated wire loads; no block
 is drawn yet. Each figure names the run that made it.
 
-The figures below come from `signoff sim` runs of single benches on
-2026-12-23. Rows whose run names a commit come from that commit's circuit,
-which differs from this one only in the comparator's input pair; the
-other rows come from the circuit of this commit. The whole `signoff run`
-in CI had not finished on this commit when they were written. The stretch
-rows (noise, offset with the LO running) are unmet.
+The figures below come from the whole `signoff run` in CI on commit
+257834c (2026-12-23, `.ci/run` on a clean clone with an empty HOME; it
+ended SIGNOFF OPEN, exit 0), read from its report and post logs, unless
+a row names another run. The stretch rows (noise, offset with the LO
+running) are unmet.
 
 | Row | typical | slow_cold | fast_hot | Limit | Run |
 |---|---|---|---|---|---|
-| conv_gain (gain bench) | 20.05 dB | 20.81 dB | 18.80 dB | at least 16 dB | signoff sim gain, each corner, circuit of commit 73f40aa |
-| iq_phase | 0.42 deg | 0.05 deg | 0.002 deg | at most 2 deg | signoff sim gain, each corner, circuit of commit 73f40aa |
-| function_typical | 20.03 dB | | | at least 16 dB | signoff sim function --corner typical |
-| active_power | 10.60 mW | | | at most 20 mW | signoff sim function --corner typical |
-| function_hold_offset | 2.17 mV (worse of 2 samples) | | | at most 8 mV | signoff sim function --corner typical |
-| function_ready_settled | 5.41 mV (samples up to 6.01 mV) | | | at most 10 mV | signoff sim function --corner typical |
-| wakeup (function bench) | 2.151 us | | | at most 3 us | signoff sim function --corner typical |
-| pd_current | 0.026 uA | 0.008 uA | 4.23 uA | at most 5 uA | signoff sim powerdown: typical and slow_cold on the circuit of commit 73f40aa, fast_hot on this one |
-| offset_trimmed (trim, 20 samples a corner) | 2.65 mV | 2.23 mV | 3.11 mV | at most 8 mV | signoff sim trim, three corners; see the note "The trim runs to full scale at slow_cold" |
-| comparator_offset (sigma of 30 samples) | 0.93 mV | 0.94 mV | 0.93 mV | at most 1.5 mV | signoff sim comparator, three corners |
-| tia_loop phase margin | 76.7 deg | 70.8 deg | 74.9 deg | own row | CI run of commit 73f40aa, post logs read before the run ended |
-| cm_loop phase margin | 66.7 deg | 61.8 deg | 63.2 deg | own row | CI run of commit 73f40aa, post logs read before the run ended |
-| vcm_loop phase margin | 70.1 deg | 85.1 deg | 56.0 deg | own row | CI run of commit 73f40aa, post logs read before the run ended |
-| trim_lo offset (stretch) | up to 19.2 mV over the 10 typical samples | up to 23.2 mV over samples 1 to 5 (run stopped there) | not run | stretch, unmet | signoff sim trim_lo, typical and slow_cold |
-| nf_dsb (estimate) | 13.7 dB | 14.2 dB | 13.0 dB | stretch 12 dB, unmet | CI run of commit 73f40aa, post logs read before the run ended |
+| conv_gain (gain bench) | 19.94 dB | 20.81 dB | 18.80 dB | at least 16 dB | CI run of commit 257834c |
+| iq_phase | 0.24 deg | 0.26 deg | 0.002 deg | at most 2 deg | CI run of commit 257834c |
+| function (woken, trimmed, receiving) | 20.03 dB | 20.84 dB | 18.80 dB | at least 16 dB | CI run of commit 257834c |
+| active_power | 10.60 mW | 7.17 mW | 14.63 mW | at most 20 mW, at typical | CI run of commit 257834c |
+| function_hold_offset | 0.99 mV (samples up to 2.17 mV) | 1.06 mV | 0.91 mV | at most 8 mV | CI run of commit 257834c |
+| function_ready_settled | 5.41 mV (samples up to 6.01 mV) | 4.98 mV | 7.89 mV | at most 10 mV | CI run of commit 257834c |
+| wakeup (trim bench, every sample) | 2.1505 us | 2.1505 us | 2.1505 us | at most 3 us | CI run of commit 257834c |
+| pd_current | 0.021 uA | 0.005 uA | 4.23 uA | at most 5 uA | CI run of commit 257834c |
+| offset_trimmed (20 samples a corner) | 2.65 mV | 2.23 mV | 3.11 mV | at most 8 mV | CI run of commit 257834c; see the note "The trim runs to full scale at slow_cold" |
+| comparator_offset (sigma of 30 samples) | 0.93 mV | 0.94 mV | 0.93 mV | at most 1.5 mV | signoff sim comparator, three corners, on commit 257834c (CI runs typical only: 0.93 mV) |
+| tia_loop phase margin | 76.7 deg | 70.8 deg | 74.9 deg | at least 45 deg | CI run of commit 257834c |
+| cm_loop phase margin | 66.7 deg | 61.8 deg | 63.2 deg | at least 45 deg | CI run of commit 257834c |
+| tia_wake (output common mode 200 ns after hold falls) | 0.003 mV | 0.086 mV | 0.000 mV | at most 10 mV | CI run of commit 257834c |
+| vcm_loop phase margin | 70.1 deg | 85.1 deg | 56.0 deg | at least 45 deg | CI run of commit 257834c |
+| bias start-up to 2% | 127 ns | 267 ns | 85 ns | at most 1000 ns | CI run of commit 257834c |
+| trim_lo offset (stretch, reported) | up to 19.2 mV over 10 samples | | | no limit | CI run of commit 257834c |
+| nf_dsb (estimate) | 13.7 dB | 14.2 dB | 13.0 dB | stretch 12 dB, unmet | CI run of commit 257834c |
 
 ## 3 Set-up and use
 
