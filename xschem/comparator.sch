@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 520 -30 0 0 {name=l21 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l22 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l23 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {W/L 4 decides 1 mV in 8 ns at ss -40 C; pfet_01v8 has no room} 560 -10 0 0 0.2 0.2 {}
+T {W/L 4 decides 1 mV in 8 ns at 0.6 V, ss -40 C; pfet_01v8 has no room} 560 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 350 150 0 0 {name=MT W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 370 120 0 0 {name=l25 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 370 180 0 0 {name=l26 sig_type=std_logic lab=vss}

@@ -33,9 +33,10 @@ that trip point.
 A copy of the same run that also wrote the comparator's nodes showed the
 real cause. The TIA outputs sit at 0.605 V at slow_cold (0.69 V at
 typical and 0.735 V at fast_hot in the trim bench), and there the
-nfet_01v8 input pair of the StrongARM barely conducts at ss and -40 C. In
-each 62.5 ns clock-high phase the latch nodes x and y fell only to about
-1.66 V and 1.13 V, the SR latch never toggled, and the comparator output
+nfet_01v8 input pair of the StrongARM barely conducts at ss and -40 C.
+In the 62.5 ns clock-high phase of the sign decision the latch nodes x
+and y fell no lower than 1.61 V, and in the later steps no lower than
+0.95 V; the SR latch never toggled, and the comparator output
 kept its power-up state of 1 through every step, whether the input was
 -1.3 mV or -56 mV. The other slow_cold samples trimmed, so in them the
 comparator did resolve at least part of the time; their comparator nodes
@@ -70,5 +71,6 @@ offset after trim is at most 2.65 / 2.23 / 3.11 mV over 20 samples a
 corner. Slow_cold sample 2 now ends at I code 32 (sign 1, magnitude 0)
 with -2.23 mV from -1.69 mV: the comparator (offset sigma 0.94 mV) took
 the sign the wrong way, and the search then ended at magnitude 0, as
-section 2 expects of a sign set by an offset, with the half LSB on top. The search itself still holds a comparator answer that did not
-resolve; it was not changed.
+section 2 expects of a sign set by an offset, with the half LSB on top.
+The search itself still holds a comparator answer that did not resolve;
+it was not changed.

@@ -47,8 +47,8 @@ is drawn yet. Each figure names the run that made it.
 The figures below come from the whole `signoff run` in CI on commit
 257834c (2026-12-23, `.ci/run` on a clean clone with an empty HOME; it
 ended SIGNOFF OPEN, exit 0), read from its report and post logs, unless
-a row names another run. The stretch rows (noise, offset with the LO
-running) are unmet.
+a row names another run. The noise stretch row is unmet; the offset
+with the LO running is reported with no limit.
 
 | Row | typical | slow_cold | fast_hot | Limit | Run |
 |---|---|---|---|---|---|
@@ -61,7 +61,7 @@ running) are unmet.
 | wakeup (trim bench, every sample) | 2.1505 us | 2.1505 us | 2.1505 us | at most 3 us | CI run of commit 257834c |
 | pd_current | 0.021 uA | 0.005 uA | 4.23 uA | at most 5 uA | CI run of commit 257834c |
 | offset_trimmed (20 samples a corner) | 2.65 mV | 2.23 mV | 3.11 mV | at most 8 mV | CI run of commit 257834c; see the note "The trim runs to full scale at slow_cold" |
-| comparator_offset (sigma of 30 samples) | 0.93 mV | 0.94 mV | 0.93 mV | at most 1.5 mV | signoff sim comparator, three corners, on commit 257834c (CI runs typical only: 0.93 mV) |
+| comparator_offset (sigma of 30 samples) | 0.93 mV | 0.94 mV | 0.93 mV | at most 1.5 mV | signoff sim comparator, three corners, on the circuit of commit 257834c (CI runs typical only: 0.93 mV) |
 | tia_loop phase margin | 76.7 deg | 70.8 deg | 74.9 deg | at least 45 deg | CI run of commit 257834c |
 | cm_loop phase margin | 66.7 deg | 61.8 deg | 63.2 deg | at least 45 deg | CI run of commit 257834c |
 | tia_wake (output common mode 200 ns after hold falls) | 0.003 mV | 0.086 mV | 0.000 mV | at most 10 mV | CI run of commit 257834c |
