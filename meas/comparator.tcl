@@ -62,6 +62,38 @@ proc comparator::kickback {columns} {
 }
 
 # ------------------------------------------------------------------
+# Decision time
+# ------------------------------------------------------------------
+# From the second rising clock edge to the output crossing mid-supply in
+# the trial's direction. The output must hold the opposite decision
+# just before that edge.
+proc comparator::decision_time {columns direction} {
+    set times [record::column $columns time]
+    set clock [record::column $columns v(clk)]
+    set out [record::column $columns v(out)]
+    set half [expr {0.5 * [tcl::mathfunc::max {*}$clock]}]
+
+    set first [signal::crossing $times $clock $half rise]
+    set precharge [signal::crossing $times $clock $half fall $first]
+    set second [signal::crossing $times $clock $half rise $precharge]
+    set before [signal::value_at $times $out [expr {$second - 1e-9}]]
+    if {($direction eq "rise" && $before > $half) || ($direction eq "fall" && $before < $half)} {
+        error "comparator: the output sits at [format %.3f $before] V before the trial's edge, the opposite decision was not taken"
+    }
+    if {[catch {signal::crossing $times $out $half $direction $second} decided]} {
+        error "comparator: the output never takes the trial's decision ($direction) after the edge at [format %.1f [expr {$second * 1e9}]] ns"
+    }
+    return [expr {$decided - $second}]
+}
+
+# Worse of the rising and falling decisions
+proc comparator::decision {rise fall} {
+    lindex [pick::worst max [list \
+        rise [comparator::decision_time $rise rise] \
+        fall [comparator::decision_time $fall fall]]] 1
+}
+
+# ------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------
 if {[info script] eq $::argv0} {
@@ -74,10 +106,14 @@ if {[info script] eq $::argv0} {
         set kick [record::load [file join $::env(SIGNOFF_DIR) kick.txt]]
         set offset [comparator::offset $search]
         set peak [comparator::kickback $kick]
+        set decision [comparator::decision \
+            [record::load [file join $::env(SIGNOFF_DIR) decide_rise.txt]] \
+            [record::load [file join $::env(SIGNOFF_DIR) decide_fall.txt]]]
     } message]} {
         puts stderr $message
         exit 1
     }
     record::figure offset_mv [expr {$offset * 1e3}]
     record::figure kickback_mv [expr {$peak * 1e3}]
+    record::figure decision_ns [expr {$decision * 1e9}]
 }

@@ -55,6 +55,41 @@ test comparator-kickback "3 mV bump on inp" -body {
 } -result 1
 
 # ------------------------------------------------------------------
+# Decision time
+# ------------------------------------------------------------------
+proc decision_ns {rise fall} {
+    expr {[comparator::decision [record::load $::cases/$rise] [record::load $::cases/$fall]] * 1e9}
+}
+
+test comparator-decide-rise "rising decision 8 ns after the second edge" -body {
+    near [expr {[comparator::decision_time [record::load $cases/decide_rise.txt] rise] * 1e9}] 8.0 0.05
+} -result 1
+
+test comparator-decide-worse-fall "the slower falling decision is the worse" -body {
+    near [decision_ns decide_rise.txt decide_fall.txt] 12.0 0.05
+} -result 1
+
+test comparator-decide-worse-rise "the slower rising decision is the worse, the other order" -body {
+    near [decision_ns slow_rise.txt decide_fall.txt] 16.0 0.05
+} -result 1
+
+test comparator-decide-wrong-direction "a falling decision read as rising fails" -body {
+    comparator::decision_time [record::load $cases/decide_fall.txt] rise
+} -returnCodes error -match glob -result "*opposite decision was not taken*"
+
+test comparator-decide-never "an output that never takes the trial's decision fails" -body {
+    decision_ns never_decides.txt decide_fall.txt
+} -returnCodes error -match glob -result "*never takes the trial's decision*"
+
+test comparator-decide-held "an output already at the trial's level fails" -body {
+    decision_ns held.txt decide_fall.txt
+} -returnCodes error -match glob -result "*opposite decision was not taken*"
+
+test comparator-decide-missing "a missing decision record fails" -body {
+    decision_ns decide_rise.txt absent.txt
+} -returnCodes error -match glob -result "*missing*"
+
+# ------------------------------------------------------------------
 # Broken records
 # ------------------------------------------------------------------
 test comparator-missing "a missing record fails" -body {

@@ -13,8 +13,13 @@ vvdd  vdd   0 {vdd}
 vclk  clk   0 pulse(0 {vdd} 0 100p 100p 31.15n 62.5n)
 vpd   pd    0 pwl(0 {vdd} 292.4n {vdd} 292.5n 0)
 vpor  por_n 0 pwl(0 0 50n 0 60n {vdd})
-vcmpi cmp_i 0 {vdd}
-vcmpq cmp_q 0 0
+* The comparator pins give the decisions 1 0 1 0 1 0 on I and 0 0 1 0 1 0
+* on Q, sampled at edges 20 to 30, which search to codes 101010 and 010101.
+* The code is read 25 ns after each odd edge, once per trial, and at the end.
+vcmpi cmp_i 0 pwl(0 {vdd} 1577.4n {vdd} 1577.5n 0 1702.4n 0 1702.5n {vdd} 1827.4n {vdd} 1827.5n 0
++ 1952.4n 0 1952.5n {vdd} 2077.4n {vdd} 2077.5n 0)
+vcmpq cmp_q 0 pwl(0 0 1702.4n 0 1702.5n {vdd} 1827.4n {vdd} 1827.5n 0
++ 1952.4n 0 1952.5n {vdd} 2077.4n {vdd} 2077.5n 0)
 
 xdut clk pd por_n cmp_i cmp_q bias_en hold lo_en dac_en cmp_clk
 + ti5 ti4 ti3 ti2 ti1 ti0 tq5 tq4 tq3 tq2 tq1 tq0 ready vdd 0 sequencer
@@ -29,10 +34,14 @@ meas tran cmp_last  when v(cmp_clk)=0.9 rise=6
 meas tran dac_on    when v(dac_en)=0.9 rise=1
 meas tran lo_on     when v(lo_en)=0.9 rise=1
 meas tran ready_on  when v(ready)=0.9 rise=1
-meas tran code_i5   find v(ti5) at=2.55u
-meas tran code_i0   find v(ti0) at=2.55u
-meas tran code_q5   find v(tq5) at=2.55u
-meas tran code_q0   find v(tq0) at=2.55u
+foreach bit ti5 ti4 ti3 ti2 ti1 ti0 tq5 tq4 tq3 tq2 tq1 tq0
+  meas tran trial1_$bit find v($bit) at=1587.5n
+  meas tran trial2_$bit find v($bit) at=1712.5n
+  meas tran trial3_$bit find v($bit) at=1837.5n
+  meas tran trial4_$bit find v($bit) at=1962.5n
+  meas tran trial5_$bit find v($bit) at=2087.5n
+  meas tran final_$bit  find v($bit) at=2.55u
+end
 quit
 .endc
 

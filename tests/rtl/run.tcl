@@ -20,7 +20,20 @@ set wake_edges {
     bias_on 2  hold_on 2  hold_off 18  cmp_first 19  cmp_last 29
     dac_on 30  lo_on 33  ready_on 35
 }
-set wake_levels {code_i5 1  code_i0 1  code_q5 0  code_q0 1}
+# Codes after each trial and at the end, for the comparator patterns of
+# the wake decks (I decides 1 0 1 0 1 0, Q 0 0 1 0 1 0).
+set wake_codes {
+    trial1 110000 010000  trial2 101000 011000  trial3 101100 010100
+    trial4 101010 010110  trial5 101011 010101  final  101010 010101
+}
+set wake_levels {}
+foreach {step code_i code_q} $wake_codes {
+    foreach channel {i q} code [list $code_i $code_q] {
+        foreach bit {5 4 3 2 1 0} level [split $code ""] {
+            lappend wake_levels ${step}_t$channel$bit $level
+        }
+    }
+}
 set awake_levels {
     level_bias_en 1  level_hold 0  level_lo_en 1  level_dac_en 0  level_cmp_clk 0
     level_ti5 0  level_ti4 0  level_ti3 0  level_ti2 0  level_ti1 0  level_ti0 0
@@ -71,7 +84,7 @@ proc seconds {start} {
 # Each bench ends with "P passed, F failed, K known misses". A bench that
 # stops without that line has failed. Benches that look only at the ports
 # run again on the synthesised netlist with the kit's functional models.
-set gate_benches {reset_test search_test sequence_test}
+set gate_benches {reset_test search_test sequence_test stuck_test}
 
 proc design {view} {
     global pdk_root
