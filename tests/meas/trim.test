@@ -21,21 +21,51 @@ test trim-wakeup "pd falling to ready rising" -body {
 } -result 1
 
 test trim-before "offset before trim, Q the worse" -body {
-    list [near [known offset_before_i_mv] 20.0 0.01] [near [known offset_before_mv] 30.0 0.01]
-} -result {1 1}
+    list [near [known offset_before_i_mv] -21.3 0.01] [near [known offset_before_q_mv] 23.7 0.01] \
+         [near [known offset_before_mv] 23.7 0.01]
+} -result {1 1 1}
 
-test trim-after "offset after trim, Q the worse" -body {
-    list [near [known offset_after_i_mv] -0.5 0.01] [near [known offset_after_mv] 1.2 0.01]
-} -result {1 1}
+test trim-after "offset after ready, not with the half LSB before it, Q the worse" -body {
+    list [near [known offset_after_i_mv] -0.3 0.01] [near [known offset_after_q_mv] 0.7 0.01] \
+         [near [known offset_after_mv] 0.7 0.01]
+} -result {1 1 1}
 
 test trim-i-worse "offsets where I is the worse, the other order" -body {
     set figures [trim::measure $cases/i_worse.txt $cases/stimulus.txt]
-    list [near [dict get $figures offset_before_mv] 40.0 0.01] [near [dict get $figures offset_after_mv] 2.0 0.01]
-} -result {1 1}
+    list [near [dict get $figures offset_before_mv] 41.3 0.01] [near [dict get $figures offset_after_mv] 0.3 0.01] \
+         [dict get $figures code_i] [dict get $figures code_q]
+} -result {1 1 52 2}
 
 test trim-codes "codes read from the bits" -body {
     list [known code_i] [known code_q]
-} -result {42 15}
+} -result {10 43}
+
+test trim-lsb "LSB from the first trial, each phase read on its own edge" -body {
+    list [near [known lsb_i_mv] 2.0 0.001] [near [known lsb_q_mv] 2.0 0.001] [near [known step_error_lsb] 0.0 0.01]
+} -result {1 1 1}
+
+test trim-trials "every trial read before its rising cmp_clk edge" -body {
+    set columns [record::load $cases/known.txt]
+    set times [record::column $columns time]
+    set edges [trim::decisions $columns 1.8 [signal::crossing $times [record::column $columns cmp_clk] 0.9 rise]]
+    set levels {}
+    foreach edge [lrange $edges 1 end] {
+        lappend levels [format %.1f [lindex [trim::offsets $columns [expr {$edge - 30e-9}] [expr {$edge - 2e-9}]] 0]]
+    }
+    set levels
+} -result {10.7 -5.3 2.7 -1.3 0.7}
+
+test trim-dead-bit "an output that misses the step of its code fails" -body {
+    trim::measure $cases/dead_bit.txt $cases/stimulus.txt
+} -returnCodes error -match glob -result "*code 001010 should take -21.30 mV to -0.30 mV*ends at -16.30 mV*"
+
+test trim-flat "a flat record fails on the common mode" -body {
+    trim::measure $cases/flat.txt $cases/stimulus.txt
+} -returnCodes error -match glob -result "*common mode 0.000 V is outside*"
+
+test trim-railed "outputs latched at a rail fail on the common mode" -body {
+    trim::measure $cases/railed.txt $cases/stimulus.txt
+} -returnCodes error -match glob -result "*common mode 1.800 V is outside*"
 
 test trim-missing-code "a missing code bit fails" -body {
     trim::measure $cases/no_code.txt $cases/stimulus.txt

@@ -1,0 +1,54 @@
+* ------------------------------------------------------------------
+* trim_body.spice   macro woken and trimmed with the LO inputs low
+* ------------------------------------------------------------------
+.include ../../spice/pickup_mixer.spice
+.include ../../spice/sequencer_cosim.spice
+.include drivers.spice
+
+.param fclk=16e6 pd_fall=100n stop=2.6u
+.csparam fclk={fclk} stop={stop}
+
+* ------------------------------------------------------------------
+* Supplies and pins
+* ------------------------------------------------------------------
+vdd  vdd  0 {vdd}
+vdrv vdrv 0 {vdd}
+xclk clk vdrv 0 clk_drive fclk={fclk}
+xpd  pd  vdrv 0 pd_drive fall={pd_fall}
+
+* LO drivers held low past the end of the run
+xlo lo_0 lo_90 lo_180 lo_270 vdrv 0 lo_drive start=1
+
+vrf rf_src 0 0
+rs  rf_src rf_in 50
+
+* ------------------------------------------------------------------
+* Macro and loads
+* ------------------------------------------------------------------
+xdut vdd 0 rf_in lo_0 lo_90 lo_180 lo_270 clk pd
++ if_ip if_in if_qp if_qn ready pickup_mixer
+cip if_ip 0 1p
+cin if_in 0 1p
+cqp if_qp 0 1p
+cqn if_qn 0 1p
+cready ready 0 10f
+
+.control
+tran 0.5n $&stop 0 1n
+let out_i = v(if_ip) - v(if_in)
+let out_q = v(if_qp) - v(if_qn)
+let cm_i = (v(if_ip) + v(if_in)) / 2
+let cm_q = (v(if_qp) + v(if_qn)) / 2
+let supply = v(vdd)[0]
+echo "clock_frequency $&fclk" > trim_stimulus.txt
+echo "stop $&stop" >> trim_stimulus.txt
+echo "supply $&supply" >> trim_stimulus.txt
+
+foreach node cmp_clk hold ti5 ti4 ti3 ti2 ti1 ti0 tq5 tq4 tq3 tq2 tq1 tq0
+  let $node = v(xdut.$node)
+end
+linearize out_i out_q cm_i cm_q pd ready cmp_clk hold ti5 ti4 ti3 ti2 ti1 ti0 tq5 tq4 tq3 tq2 tq1 tq0
+set wr_vecnames
+set wr_singlescale
+wrdata trim.txt out_i out_q cm_i cm_q pd ready cmp_clk hold ti5 ti4 ti3 ti2 ti1 ti0 tq5 tq4 tq3 tq2 tq1 tq0
+.endc
