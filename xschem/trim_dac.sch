@@ -18,7 +18,7 @@ C {devices/ipin.sym} 0 -180 0 0 {name=p9 lab=en}
 C {devices/ipin.sym} 0 -140 0 0 {name=p10 lab=ibias}
 C {devices/iopin.sym} 0 -100 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} 0 -60 0 0 {name=p12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MB W=0.6 L=4 nf=1 mult=22 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MB[21:0] W=0.6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l3 sig_type=std_logic lab=ibias}
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 2320 -620 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2280 -650 0 0 {name=l7 sig_type=std_logic lab=half}
 C {devices/lab_pin.sym} 2320 -650 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {local complement of half} 2360 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MS0 W=0.6 L=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MS0[1:0] W=0.6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 70 0 0 {name=l5 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 1120 130 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l7 sig_type=std_logic lab=ibias}
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 1120 -270 0 0 {name=l6 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 1080 -300 0 0 {name=l7 sig_type=std_logic lab=m0_b}
 C {devices/lab_pin.sym} 1120 -300 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {dumps bit 0 to vdd, the source never turns off} 1160 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=MS1 W=0.6 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=MS1[3:0] W=0.6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 70 0 0 {name=l5 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1420 130 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 100 0 0 {name=l7 sig_type=std_logic lab=ibias}
@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} 1420 -270 0 0 {name=l6 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1380 -300 0 0 {name=l7 sig_type=std_logic lab=m1_b}
 C {devices/lab_pin.sym} 1420 -300 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {dumps bit 1 to vdd, the source never turns off} 1460 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=MS2 W=0.6 L=4 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=MS2[7:0] W=0.6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 70 0 0 {name=l5 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1720 130 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1680 100 0 0 {name=l7 sig_type=std_logic lab=ibias}
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 1720 -270 0 0 {name=l6 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1680 -300 0 0 {name=l7 sig_type=std_logic lab=m2_b}
 C {devices/lab_pin.sym} 1720 -300 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {dumps bit 2 to vdd, the source never turns off} 1760 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MS3 W=0.6 L=4 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MS3[15:0] W=0.6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 70 0 0 {name=l5 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 2020 130 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1980 100 0 0 {name=l7 sig_type=std_logic lab=ibias}
@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} 2020 -270 0 0 {name=l6 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 1980 -300 0 0 {name=l7 sig_type=std_logic lab=m3_b}
 C {devices/lab_pin.sym} 2020 -300 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {dumps bit 3 to vdd, the source never turns off} 2060 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 100 0 0 {name=MS4 W=0.6 L=4 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 100 0 0 {name=MS4[31:0] W=0.6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 70 0 0 {name=l5 sig_type=std_logic lab=d4}
 C {devices/lab_pin.sym} 2320 130 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2280 100 0 0 {name=l7 sig_type=std_logic lab=ibias}
