@@ -25,9 +25,12 @@ module ideal_channel #(
     int residual;
     assign residual = offset + shift(dac_en, code);
 
-    // The latch holds its decision while cmp_clk is low.
+    // The input is looked at 1 ns after the clock edge, not in the step
+    // where the sequencer's flops move, and the latch holds its decision
+    // while cmp_clk is low.
     initial decision = 1'b0;
-    always @(posedge cmp_clk)
-        decision <= #5 residual > 0;
+    always @(posedge cmp_clk) begin
+        #1 decision <= #4 residual > 0;
+    end
 
 endmodule

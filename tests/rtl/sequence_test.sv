@@ -47,6 +47,21 @@ module sequence_test;
         check({name, " hold"}, hold_cycles == 16, $sformatf("hold for %0d cycles", hold_cycles));
     endtask
 
+    task automatic run_from_high_clock();
+        int edges       = 0;
+        int hold_cycles = 0;
+        while (ready !== 1'b1 && edges < 45) begin
+            next_sample();
+            edges++;
+            hold_cycles += hold === 1'b1;
+        end
+        $display("pd falling with clk high: hold for %0d cycles, ready after %0d whole edges, codes I %b, Q %b",
+                 hold_cycles, edges, ti, tq);
+        check("clk high ready", edges == 34 || edges == 35, $sformatf("ready after %0d edges", edges));
+        check("clk high hold", hold_cycles == 16, $sformatf("hold for %0d cycles", hold_cycles));
+        check("clk high codes", ti === codes_i[5] && tq === codes_q[5], show(outputs));
+    endtask
+
     initial begin
         offset_i = 16'sd38;
         offset_q = -16'sd251;
@@ -93,6 +108,15 @@ module sequence_test;
         power_down(2);
         pd = 1'b0;
         run_sequence("pd across por_n", 40);
+
+        // pd falls while clk is high, so the AND gate passes a rising edge
+        // at the moment the reset lifts. That runt edge may count or not,
+        // and every step must still last whole cycles.
+        power_down(2);
+        @(posedge clk);
+        #(PERIOD / 4);
+        pd = 1'b0;
+        run_from_high_clock();
 
         finish();
     end
