@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist logic test test-meas test-rtl signoff minutes clean
+.PHONY: all netlist logic test test-meas test-rtl signoff minutes crossings records clean
 
 all: netlist logic
 
@@ -48,6 +48,15 @@ signoff: all
 	    signoff run $$config || exit 1; \
 	done
 	tclsh scripts/bench_minutes.tcl build/signoff
+
+# ------------------------------------------------------------------
+# Records kept in doc/, outside CI
+# ------------------------------------------------------------------
+crossings: all
+	tclsh scripts/records.tcl crossings doc/crossings.rst
+
+records: all
+	tclsh scripts/records.tcl ramp doc/vdd_ramp.rst
 
 clean:
 	rm -rf build
