@@ -1,35 +1,53 @@
-* noise: output noise with the I+ switch pair held on, an estimate of the DSB noise figure
+* noise: TIA output noise with the running core's source impedance, an estimate of the DSB noise figure from .noise
 * ------------------------------------------------------------------
-* noise.spice   held-on path noise and transimpedance at IF
+* noise.spice   DSB noise figure estimate from .noise
 * ------------------------------------------------------------------
+* ngspice has no periodic noise analysis, so the figure is an estimate.
+* The LO inputs are held low and every switch is off. Each TIA input
+* goes to rf through 4(Rs + Ron), the baseband resistance that a path
+* of the running core shows at a 25% duty, as in the running case of
+* tia_loop. The 4 Rs part carries no noise here because the post script
+* adds the source noise at 290 K. The 4 Ron part is noisy at the corner
+* temperature.
 .include ../spice/pickup_mixer.spice
 .include common/sequencer_awake.spice
 
 .options klu=0
-.param fif=2e6
+.param fif=2e6 rs=50 ron=40
 .csparam fif={fif}
+.csparam rs={rs}
+.csparam ron={ron}
 
 * ------------------------------------------------------------------
 * Supplies and pins
 * ------------------------------------------------------------------
 vdd  vdd  0 {vdd}
 vdrv vdrv 0 {vdd}
-vclk clk 0 0
-vpd  pd  0 0
+vclk clk  0 0
+vpd  pd   0 0
 
-* LO0 and LO270 high hold the I+ pair on, the others stay off
-vhigh lo_high 0 {vdd}
-vlow  lo_low  0 0
-xb0   lo_high 0 0 vdrv vdrv lo_0   sky130_fd_sc_hd__buf_2
-xb90  lo_low  0 0 vdrv vdrv lo_90  sky130_fd_sc_hd__buf_2
-xb180 lo_low  0 0 vdrv vdrv lo_180 sky130_fd_sc_hd__buf_2
-xb270 lo_high 0 0 vdrv vdrv lo_270 sky130_fd_sc_hd__buf_2
+vlow  lo_low 0 0
+xb0   lo_low 0 0 vdrv vdrv lo_0   sky130_fd_sc_hd__buf_2
+xb90  lo_low 0 0 vdrv vdrv lo_90  sky130_fd_sc_hd__buf_2
+xb180 lo_low 0 0 vdrv vdrv lo_180 sky130_fd_sc_hd__buf_2
+xb270 lo_low 0 0 vdrv vdrv lo_270 sky130_fd_sc_hd__buf_2
 
-vrf rf_src 0 dc 0 ac 1
+vrf rf_src 0 dc 0 ac 0
 rs  rf_src rf_in 50
 
-* test currents for the transimpedance and the switch resistance
-irf  0 xdut.rf dc 0 ac 0
+* ------------------------------------------------------------------
+* Source network of the running core
+* ------------------------------------------------------------------
+rsource_ip xdut.rf   src_ip {4*rs} noisy=0
+rswitch_ip src_ip    xdut.ip {4*ron}
+rsource_in xdut.rf   src_in {4*rs} noisy=0
+rswitch_in src_in    xdut.in {4*ron}
+rsource_qp xdut.rf   src_qp {4*rs} noisy=0
+rswitch_qp src_qp    xdut.qp {4*ron}
+rsource_qn xdut.rf   src_qn {4*rs} noisy=0
+rswitch_qn src_qn    xdut.qn {4*ron}
+
+* test current into the I+ input for the transimpedance
 itia 0 xdut.ip dc 0 ac 0
 
 * ------------------------------------------------------------------
@@ -47,24 +65,17 @@ cready ready 0 10f
 set wr_vecnames
 set wr_singlescale
 echo "if_frequency $&fif" > noise_stimulus.txt
+echo "source_ohm $&rs" >> noise_stimulus.txt
+echo "switch_ohm $&ron" >> noise_stimulus.txt
 
 noise v(if_ip,if_in) vrf dec 20 1e6 4e6
 setplot noise1
 wrdata noise.txt onoise_spectrum
 
-* current into the TIA input: the transimpedance
-alter vrf ac=0
+* current into the I+ input, with the source network in place
 alter itia ac=1
 ac dec 20 1e6 4e6
 let out = v(if_ip) - v(if_in)
 wrdata noise_tia.txt out
-
-* current into rf: the drop across the held-on pair
-alter itia ac=0
-alter irf ac=1
-ac dec 20 1e6 4e6
-let out = v(if_ip) - v(if_in)
-let pair = v(xdut.rf) - v(xdut.ip)
-wrdata noise_pair.txt out pair
 .endc
 .end

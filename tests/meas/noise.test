@@ -9,26 +9,39 @@ source [file join $root meas noise.tcl]
 set cases [file join $root tests cases noise]
 
 proc estimate {} {
-    noise::estimate $::cases/noise.txt $::cases/noise_tia.txt $::cases/noise_pair.txt $::cases/stimulus.txt 27
+    noise::estimate $::cases/noise.txt $::cases/noise_tia.txt $::cases/stimulus.txt
 }
 
-test noise-known "60 nV/rtHz against a conversion gain of 11.00 reads 12.77 dB" -body {
+test noise-known "60 nV/rtHz of circuit noise at a conversion gain of 11.00 reads 12.97 dB" -body {
     set figures [estimate]
-    list [expr {abs([dict get $figures nf_dsb_db] - 12.77) < 0.02}] \
+    list [expr {abs([dict get $figures nf_dsb_db] - 12.97) < 0.02}] \
          [expr {abs([dict get $figures transimpedance_ohm] - 2200) < 0.01}] \
-         [expr {abs([dict get $figures switch_pair_ohm] - 40) < 0.01}] \
-         [expr {abs([dict get $figures output_noise_nv_per_rthz] - 60.0) < 0.05}]
-} -result {1 1 1 1}
+         [expr {abs([dict get $figures conversion_gain_db] - 20.83) < 0.01}] \
+         [expr {abs([dict get $figures circuit_noise_nv_per_rthz] - 60.0) < 0.05}] \
+         [expr {abs([dict get $figures output_noise_nv_per_rthz] - 61.96) < 0.05}]
+} -result {1 1 1 1 1}
 
 test noise-missing "a missing spectrum fails" -body {
-    noise::estimate $cases/absent.txt $cases/noise_tia.txt $cases/noise_pair.txt $cases/stimulus.txt 27
+    noise::estimate $cases/absent.txt $cases/noise_tia.txt $cases/stimulus.txt
 } -returnCodes error -match glob -result "*missing*"
 
 test noise-real-only "a gain record without its imaginary part fails" -setup {
     set copy [makeFile "frequency out\n1e6 2200\n4e6 2200" real.txt]
 } -body {
-    noise::estimate $cases/noise.txt $copy $cases/noise_pair.txt $cases/stimulus.txt 27
+    noise::estimate $cases/noise.txt $copy $cases/stimulus.txt
 } -returnCodes error -match glob -result "*no column 'out:re'*"
+
+test noise-no-source "a stimulus without the source resistance fails" -setup {
+    set copy [makeFile "if_frequency 2e6\nswitch_ohm 40" stimulus_short.txt]
+} -body {
+    noise::estimate $cases/noise.txt $cases/noise_tia.txt $copy
+} -returnCodes error -match glob -result "*no 'source_ohm'*"
+
+test noise-zero-source "a zero source resistance fails" -setup {
+    set copy [makeFile "if_frequency 2e6\nsource_ohm 0\nswitch_ohm 40" stimulus_zero.txt]
+} -body {
+    noise::estimate $cases/noise.txt $cases/noise_tia.txt $copy
+} -returnCodes error -match glob -result "*not a source network*"
 
 set failed $tcltest::numTests(Failed)
 cleanupTests
