@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 2220 330 0 0 {name=l53 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 2220 390 0 0 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2180 360 0 0 {name=l55 sig_type=std_logic lab=ncm}
 C {devices/lab_pin.sym} 2220 360 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {tail source driven by the CM loop, 8.3 x MDA puts the output CM a few mV under vcm} 2260 350 0 0 0.2 0.2 {}
+T {tail source driven by the CM loop, 8.3 x MDA matches head and bleeds at OTA balance} 2260 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 520 0 0 {name=MBP W=20 L=1 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 490 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2220 550 0 0 {name=l58 sig_type=std_logic lab=s1p}
@@ -144,13 +144,13 @@ C {devices/lab_pin.sym} 2220 1670 0 0 {name=l80 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2180 1640 0 0 {name=l81 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 2220 1640 0 0 {name=l82 sig_type=std_logic lab=vss}
 T {gate precharge, as MGP} 2260 1630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 1800 0 0 {name=MGPB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1800 0 0 {name=MGPB W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 1770 0 0 {name=l83 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2220 1830 0 0 {name=l84 sig_type=std_logic lab=gnp}
 C {devices/lab_pin.sym} 2180 1800 0 0 {name=l85 sig_type=std_logic lab=holdb}
 C {devices/lab_pin.sym} 2220 1800 0 0 {name=l86 sig_type=std_logic lab=vdd}
-T {PMOS half of the precharge, conducts near 1 V at slow_cold} 2260 1790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 1960 0 0 {name=MGNB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {PMOS half of the precharge, lvt (L = 0.35, its shortest) to conduct near 1 V at slow_cold} 2260 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 1960 0 0 {name=MGNB W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2220 1930 0 0 {name=l87 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2220 1990 0 0 {name=l88 sig_type=std_logic lab=gnn}
 C {devices/lab_pin.sym} 2180 1960 0 0 {name=l89 sig_type=std_logic lab=holdb}
@@ -203,7 +203,7 @@ C {devices/lab_pin.sym} 2220 3270 0 0 {name=l119 sig_type=std_logic lab=s1n}
 C {devices/lab_pin.sym} 2180 3240 0 0 {name=l120 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 2220 3240 0 0 {name=l121 sig_type=std_logic lab=vdd}
 T {stage-2 input to vdd in power-down} 2260 3230 0 0 0.2 0.2 {}
-T {NMOS pair on coupling capacitors, gates biased from the MNR replica. A DC-coupled NMOS pair leaves its tail under 50 mV at slow_cold. The gates are precharged while hold is high, because the bias resistors alone take microseconds after a wake-up.} 2200 3360 0 0 0.2 0.2 {}
+T {NMOS pair on coupling capacitors, gates biased from the MNR replica. A DC-coupled NMOS pair leaves its tail under 50 mV at slow_cold. The gates are precharged while hold is high, because the bias resistors alone take about 10 us to settle.} 2200 3360 0 0 0.2 0.2 {}
 T {stage 2 and Miller} 3100 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3100 -440 0 0 {name=MN2P W=40 L=0.25 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 3120 -470 0 0 {name=l122 sig_type=std_logic lab=outp}
