@@ -126,7 +126,7 @@ C {sky130_fd_pr/res_high_po.sym} 2200 1160 0 0 {name=RGP W=0.35 L=700 model=res_
 C {devices/lab_pin.sym} 2200 1130 0 0 {name=l69 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2200 1190 0 0 {name=l70 sig_type=std_logic lab=gnp}
 C {devices/lab_pin.sym} 2180 1160 0 0 {name=l71 sig_type=std_logic lab=vss}
-T {gate bias, long for little noise at IF} 2260 1150 0 0 0.2 0.2 {}
+T {gate bias, 700 kohm: corner near 40 kHz and little noise at IF} 2260 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 1320 0 0 {name=RGN W=0.35 L=700 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2200 1290 0 0 {name=l72 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 2200 1350 0 0 {name=l73 sig_type=std_logic lab=gnn}
