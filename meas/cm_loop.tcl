@@ -102,7 +102,8 @@ proc cm_loop::settle {times kick output input {band 10e-3}} {
 # ------------------------------------------------------------------
 # Wake-up
 # ------------------------------------------------------------------
-# Output common-mode error 200 ns after hold falls, against the
+# Output common-mode error at the sign decision, 62.5 ns after hold
+# falls, against the
 # operating point of the parked loop. The inputs must start at their
 # rail (start is 0 or 1, a share of vdd), and an output near a rail
 # fails.
@@ -113,12 +114,12 @@ proc cm_loop::wake {times hold supply positive negative reference input start} {
         error "cm_loop: inputs start at [format %.3f $first] V, not at [format %.3f [expr {$start * $vdd}]] V"
     }
     set release [signal::crossing $times $hold [expr {$vdd / 2.0}] fall]
-    set at [expr {$release + 200e-9}]
+    set at [expr {$release + 62.5e-9}]
     set p [signal::value_at $times $positive $at]
     set n [signal::value_at $times $negative $at]
     foreach level [list $p $n] {
         if {$level < 0.1 || $level > $vdd - 0.1} {
-            error "cm_loop: output at [format %.3f $level] V, stuck at a rail 200 ns after hold fell"
+            error "cm_loop: output at [format %.3f $level] V, stuck at a rail 62.5 ns after hold fell"
         }
     }
     return [expr {(($p + $n) / 2.0 - $reference) * 1e3}]

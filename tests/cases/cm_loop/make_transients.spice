@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------
 * Run with "ngspice -b make_transients.spice" in this folder. The kick
 * starts at 150 ns; hold falls at 300 ns, so the wake-up errors are read
-* at 500 ns against the parked output before the kick (0.7 V). Known
+* at 362.5 ns against the parked output before the kick (0.7 V). Known
 * answers:
 *   tran_known.txt     parked: input 50 mV, 25 ns and output 30 mV,
 *                      20 ns, so it settles in 40.24 ns; running: input
