@@ -36,8 +36,12 @@ sinks reach twice their nominal current, more than the head can supply.
 Neither rail can hold, and the operating point now comes out right at
 every corner without node sets. The hold switches are 10/0.15 lvt.
 The wake-up cases of cm_loop start the inputs at 0 V and at vdd and are
-read 200 ns after hold falls::
+read at the sign decision, 62.5 ns after hold falls::
 
     signoff sim signoff/pickup_mixer.toml cm_loop --corner slow_cold
 
 A scratch run with hold kept low also recovers from both rails.
+
+The bleeds are 10 uA in the complementary first stage that replaced this
+one, and the note "Parked TIA latched high without the bleeds" covers the latch
+cases of that stage.

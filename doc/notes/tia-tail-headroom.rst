@@ -56,3 +56,11 @@ its width (1200/1). The stage-1 sinks are NMOS devices driven by the
 common-mode loop, and stage 2 is the inverter pair. Note that
 pfet_01v8 at L of 0.5 um or more has a threshold near 1 V in this kit,
 so every analog PMOS is the lvt device.
+
+4 Later change
+==============
+
+The first stage has since become complementary with the NMOS pair
+AC-coupled to the inputs, which leaves room for the tail. The note "NMOS
+half of the TIA first stage" describes that stage, and the fix above now
+applies to its PMOS half only.
