@@ -10,6 +10,12 @@
 .include ../build/logic/sequencer_gates.spice
 .include ../benches/common/drivers.spice
 
+* At the default reltol of 1e-3, gear with 1 ns steps flipped both
+* synchroniser flops on a falling clock edge after the pd pulse, with their
+* reset high; at 1e-4 (or with trap) they hold. See the note on the
+* supply-ramp record.
+.options reltol=1e-4
+
 .param fclk=16e6 ramp=10u pulse_start=12u pulse_stop=12.2u stop=15.5u
 .csparam stop={stop} ramp={ramp} pulse_stop={pulse_stop}
 
