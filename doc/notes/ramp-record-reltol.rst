@@ -34,3 +34,14 @@ with gear at reltol 1e-3, the setting of the sign-off configuration.
 The record sets reltol to 1e-4. The channel benches that use the gates
 view (powerdown) were not rerun for this; they take 100 ps steps or less
 while the LO runs.
+
+4 Still open
+============
+
+The whole record at reltol 1e-4 (make records, doc/vdd_ramp.rst) still
+fails. At typical the sequencer stays in reset through the ramp (ready at
+most 44 mV, bias_en off, por_n released at 7.63 us), but ready rises
+1.63 us after pd falls, 26 clock cycles where the sequence has 35. At
+slow_cold and fast_hot ready never rises by 3.3 us after pd falls. Only
+the figures in that record were read; the waveforms were not written
+out, so the cause is not known. The record stays on the pending list.
