@@ -42,6 +42,14 @@ The whole record at reltol 1e-4 (make records, doc/vdd_ramp.rst) still
 fails. At typical the sequencer stays in reset through the ramp (ready at
 most 44 mV, bias_en off, por_n released at 7.63 us), but ready rises
 1.63 us after pd falls, 26 clock cycles where the sequence has 35. At
-slow_cold and fast_hot ready never rises by 3.3 us after pd falls. Only
-the figures in that record were read; the waveforms were not written
-out, so the cause is not known. The record stays on the pending list.
+slow_cold and fast_hot ready never rises by 3.3 us after pd falls. A
+scratch copy of the typical run that wrote out the sequencer's nets shows
+hold high for 8 cycles where the sequence has 16, with the six cmp_clk
+pulses, lo_en and ready in their places after it, so the step counter
+jumped by 8 without a reset. The power-down bench met the same kind of
+failure with the gates view at slow_cold with 250 ps and 1 ns step limits
+and wakes with 100 ps (note "No wake-up at slow_cold with coarse step"), so
+the 1 ns limit of this record is the first suspect. A 100 ps or 250 ps
+limit through the 10 us ramp was tried in a scratch copy and ran too
+slowly to finish (35 ns of the ramp in two minutes). The record stays on
+the pending list.
