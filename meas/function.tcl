@@ -1,16 +1,17 @@
 # ------------------------------------------------------------------
 # function.tcl   whole-macro wake-up, trim and reception figures
 # ------------------------------------------------------------------
-source [file join [file dirname [info script]] record.tcl]
+source [file join [file dirname [info script]] gain.tcl]
 
 namespace eval function {}
 
 # The output is settled when it matches, at ready, the tone and mean
-# fitted over the reception window.
-proc function::settled_error {times values frequency start stop at} {
-    lassign [signal::tone $times $values $frequency $start $stop] amplitude phase
-    set mean [signal::mean $times $values $start $stop]
-    set fitted [expr {$mean + $amplitude * cos(2.0 * acos(-1) * $frequency * $at + $phase * acos(-1) / 180.0)}]
+# fitted over the reception window. The fitted drift is left out, so a
+# slow tail still counts against the output.
+proc function::settled_error {times values fit frequency at} {
+    set phase [expr {[dict get $fit phase] * acos(-1) / 180.0}]
+    set fitted [expr {[dict get $fit mean]
+        + [dict get $fit amplitude] * cos(2.0 * acos(-1) * $frequency * $at + $phase)}]
     return [expr {abs([signal::value_at $times $values $at] - $fitted)}]
 }
 
@@ -38,16 +39,15 @@ proc function::measure {record_path stimulus_path} {
     set hold_i [signal::mean $times $out_i $hold_start $hold_stop]
     set hold_q [signal::mean $times $out_q $hold_start $hold_stop]
 
-    lassign [signal::tone $times $out_i $if_frequency $window_start $window_stop] amplitude_i phase_i
-    lassign [signal::tone $times $out_q $if_frequency $window_start $window_stop] amplitude_q phase_q
-
-    set error_i [function::settled_error $times $out_i $if_frequency $window_start $window_stop $ready]
-    set error_q [function::settled_error $times $out_q $if_frequency $window_start $window_stop $ready]
+    set channels [gain::channels $times $out_i $out_q $if_frequency $source_amplitude $window_start $window_stop]
+    set error_i [function::settled_error $times $out_i [dict get $channels fit_i] $if_frequency $ready]
+    set error_q [function::settled_error $times $out_q [dict get $channels fit_q] $if_frequency $ready]
 
     return [dict create \
-        conv_gain_db       [expr {20.0 * log10($amplitude_i / $source_amplitude)}] \
-        gain_q_db          [expr {20.0 * log10($amplitude_q / $source_amplitude)}] \
-        iq_phase_error_deg [expr {abs([signal::wrap [expr {$phase_q - $phase_i - 90.0}]])}] \
+        conv_gain_db       [dict get $channels conv_gain_db] \
+        gain_i_db          [dict get $channels gain_i_db] \
+        gain_q_db          [dict get $channels gain_q_db] \
+        iq_phase_error_deg [dict get $channels iq_phase_error_deg] \
         active_mw          [expr {$active_power * 1e3}] \
         wakeup_us          [expr {($ready - $pd_fall) * 1e6}] \
         hold_offset_i_mv   [expr {$hold_i * 1e3}] \

@@ -3,10 +3,56 @@
 # ------------------------------------------------------------------
 source [file join [file dirname [info script]] record.tcl]
 
-namespace eval gain {}
+namespace eval gain {
+    # largest fit residual, as a share of the tone's rms
+    variable residual_limit 0.5
+    # smallest tone, the simulator's voltage resolution (vntol)
+    variable tone_floor 1e-6
+    # largest I/Q phase error before the pair counts as not in quadrature
+    variable quadrature_limit 45.0
+}
 
-# Gain of each channel over the source's open-circuit amplitude, and the
-# phase of Q against I. Above the LO, Q leads I by 90 degrees.
+# Tone, offset and drift of one output over the window. A record that the
+# fit leaves with a large residual holds no clean tone, and its gain
+# would mean nothing.
+proc gain::tone {name times values frequency start stop} {
+    variable residual_limit
+    variable tone_floor
+    set fit [signal::fit $times $values $frequency $start $stop]
+    set tone_rms [expr {[dict get $fit amplitude] / sqrt(2.0)}]
+    set residual [dict get $fit residual]
+    if {[dict get $fit amplitude] < $tone_floor || $residual > $residual_limit * $tone_rms} {
+        error [format "gain: %s holds no clean tone at %.6g Hz (fit residual %.3g mV rms, tone %.3g mV rms)" \
+            $name $frequency [expr {$residual * 1e3}] [expr {$tone_rms * 1e3}]]
+    }
+    return $fit
+}
+
+# Figures of an I/Q pair over the source's open-circuit amplitude. Above
+# the LO, Q leads I by 90 degrees. The gain is the worse of I and Q, and
+# a pair far from quadrature (Q equal to I, or I and Q swapped) fails.
+proc gain::channels {times out_i out_q frequency amplitude start stop} {
+    variable quadrature_limit
+    set fit_i [gain::tone "the I output" $times $out_i $frequency $start $stop]
+    set fit_q [gain::tone "the Q output" $times $out_q $frequency $start $stop]
+
+    set gain_i [expr {20.0 * log10([dict get $fit_i amplitude] / $amplitude)}]
+    set gain_q [expr {20.0 * log10([dict get $fit_q amplitude] / $amplitude)}]
+    set lead [signal::wrap [expr {[dict get $fit_q phase] - [dict get $fit_i phase]}]]
+    set phase_error [expr {abs([signal::wrap [expr {$lead - 90.0}]])}]
+    if {$phase_error > $quadrature_limit} {
+        error [format "gain: Q leads I by %.1f degrees, not 90, so the outputs are not an I/Q pair" $lead]
+    }
+
+    return [dict create \
+        conv_gain_db       [lindex [pick::worst min [list i $gain_i q $gain_q]] 1] \
+        gain_i_db          $gain_i \
+        gain_q_db          $gain_q \
+        iq_phase_error_deg $phase_error \
+        fit_i              $fit_i \
+        fit_q              $fit_q]
+}
+
 proc gain::measure {record_path stimulus_path} {
     set stimulus [record::settings $stimulus_path]
     set frequency [record::setting $stimulus if_frequency]
@@ -15,14 +61,10 @@ proc gain::measure {record_path stimulus_path} {
     set stop      [record::setting $stimulus window_stop]
 
     set columns [record::load $record_path]
-    set times [record::column $columns time]
-    lassign [signal::tone $times [record::column $columns out_i] $frequency $start $stop] amplitude_i phase_i
-    lassign [signal::tone $times [record::column $columns out_q] $frequency $start $stop] amplitude_q phase_q
-
-    return [dict create \
-        conv_gain_db       [expr {20.0 * log10($amplitude_i / $amplitude)}] \
-        gain_q_db          [expr {20.0 * log10($amplitude_q / $amplitude)}] \
-        iq_phase_error_deg [expr {abs([signal::wrap [expr {$phase_q - $phase_i - 90.0}]])}]]
+    set figures [gain::channels [record::column $columns time] \
+        [record::column $columns out_i] [record::column $columns out_q] \
+        $frequency $amplitude $start $stop]
+    return [dict remove $figures fit_i fit_q]
 }
 
 if {[info script] eq $::argv0} {

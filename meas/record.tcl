@@ -204,6 +204,125 @@ proc signal::tone {times values frequency start stop} {
     return [list $amplitude $phase]
 }
 
+# Least-squares fit of v(t) = mean + ramp * (t - centre) / span
+# + A cos(2 pi f t + phase) over [start, stop]. Each point is weighted by
+# the time it stands for, so a grid that crowds its points round the LO
+# edges does not bias the fit. The residual is the rms of what the four
+# terms leave. Returns a dict of mean, ramp, amplitude, phase (degrees)
+# and residual.
+proc signal::fit {times values frequency start stop} {
+    if {$stop <= $start} {
+        error "fit: empty window $start to $stop"
+    }
+    set points [list [list $start [signal::value_at $times $values $start]]]
+    foreach t $times v $values {
+        if {$t > $start && $t < $stop} {
+            lappend points [list $t $v]
+        }
+    }
+    lappend points [list $stop [signal::value_at $times $values $stop]]
+    set count [llength $points]
+    if {$count < 8} {
+        error "fit: only $count points from $start to $stop"
+    }
+
+    set span   [expr {$stop - $start}]
+    set centre [expr {0.5 * ($start + $stop)}]
+    set omega  [expr {2.0 * acos(-1) * $frequency}]
+
+    # normal equations from trapezoidal weights
+    set matrix [lrepeat 4 [lrepeat 4 0.0]]
+    set right  [lrepeat 4 0.0]
+    set rows {}
+    for {set n 0} {$n < $count} {incr n} {
+        lassign [lindex $points $n] t v
+        set before [lindex $points [expr {max($n - 1, 0)}] 0]
+        set after  [lindex $points [expr {min($n + 1, $count - 1)}] 0]
+        set weight [expr {0.5 * ($after - $before)}]
+        set basis [list 1.0 [expr {($t - $centre) / $span}] \
+            [expr {cos($omega * $t)}] [expr {sin($omega * $t)}]]
+        lappend rows [list $weight $v $basis]
+        for {set j 0} {$j < 4} {incr j} {
+            set bj [lindex $basis $j]
+            lset right $j [expr {[lindex $right $j] + $weight * $bj * $v}]
+            for {set k $j} {$k < 4} {incr k} {
+                lset matrix $j $k [expr {[lindex $matrix $j $k] + $weight * $bj * [lindex $basis $k]}]
+            }
+        }
+    }
+    for {set j 1} {$j < 4} {incr j} {
+        for {set k 0} {$k < $j} {incr k} {
+            lset matrix $j $k [lindex $matrix $k $j]
+        }
+    }
+    set terms [signal::solve $matrix $right]
+    lassign $terms mean ramp a b
+
+    # residual
+    set sum 0.0
+    foreach row $rows {
+        lassign $row weight v basis
+        set model 0.0
+        foreach term $terms value $basis {
+            set model [expr {$model + $term * $value}]
+        }
+        set sum [expr {$sum + $weight * ($v - $model) ** 2}]
+    }
+
+    return [dict create \
+        mean      $mean \
+        ramp      $ramp \
+        amplitude [expr {hypot($a, $b)}] \
+        phase     [expr {atan2(-$b, $a) * 180.0 / acos(-1)}] \
+        residual  [expr {sqrt($sum / $span)}]]
+}
+
+# Gaussian elimination with partial pivoting
+proc signal::solve {matrix right} {
+    set size [llength $right]
+    set scale 0.0
+    foreach row $matrix {
+        foreach value $row {
+            set scale [expr {max($scale, abs($value))}]
+        }
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) <= 1e-12 * $scale} {
+            error "fit: the terms cannot be told apart over the window"
+        }
+        if {$pivot != $column} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $column]
+            lset matrix $column $swap
+            set swap [lindex $right $pivot]
+            lset right $pivot [lindex $right $column]
+            lset right $column $swap
+        }
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            for {set k $column} {$k < $size} {incr k} {
+                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
+            }
+            lset right $row [expr {[lindex $right $row] - $factor * [lindex $right $column]}]
+        }
+    }
+    set result [lrepeat $size 0.0]
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $right $row]
+        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $result $k]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
 # Time of the first crossing of level, rising or falling, after time after
 proc signal::crossing {times values level direction {after -1e300}} {
     if {$direction ni {rise fall}} {

@@ -12,11 +12,33 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-test function-gain "gain after ready, tight enough to catch a factor of 2" -body {
+test function-gain "gains after ready, tight enough to catch a factor of 2" -body {
     set figures [function::measure $cases/known.txt $cases/stimulus.txt]
-    list [near [dict get $figures conv_gain_db] 19.0 0.05] [near [dict get $figures gain_q_db] 18.0 0.05] \
+    list [near [dict get $figures gain_i_db] 19.0 0.05] [near [dict get $figures gain_q_db] 18.0 0.05] \
          [near [dict get $figures iq_phase_error_deg] 0.0 0.1]
 } -result {1 1 1}
+
+test function-gain-worse-q "the gain is the worse of I and Q, here Q" -body {
+    set figures [function::measure $cases/known.txt $cases/stimulus.txt]
+    near [dict get $figures conv_gain_db] 18.0 0.05
+} -result 1
+
+test function-gain-worse-i "the gain is the worse of I and Q, here I" -body {
+    set figures [function::measure $cases/low_i.txt $cases/stimulus.txt]
+    near [dict get $figures conv_gain_db] 17.0 0.05
+} -result 1
+
+test function-ramp "a ramp with no tone fails" -body {
+    function::measure $cases/ramp.txt $cases/stimulus.txt
+} -returnCodes error -match glob -result "*I output holds no clean tone*"
+
+test function-same "Q equal to I fails" -body {
+    function::measure $cases/same.txt $cases/stimulus.txt
+} -returnCodes error -match glob -result "*Q leads I by 0.0 degrees*"
+
+test function-swapped "swapped I and Q fail" -body {
+    function::measure $cases/swapped.txt $cases/stimulus.txt
+} -returnCodes error -match glob -result "*Q leads I by -90.0 degrees*"
 
 test function-power-wakeup "active power and wake-up" -body {
     set figures [function::measure $cases/known.txt $cases/stimulus.txt]
@@ -57,6 +79,17 @@ test function-early-window "a window starting too soon after ready fails" -setup
 test function-missing "a missing record fails" -body {
     function::measure $cases/absent.txt $cases/stimulus.txt
 } -returnCodes error -match glob -result "*missing*"
+
+test function-missing-column "a record without the Q output fails" -setup {
+    set copy [makeFile {} no_q.txt]
+    set handle [open $copy w]
+    foreach line [split [string trim [viewFile $cases/known.txt]] "\n"] {
+        puts $handle [join [lreplace [regexp -all -inline {\S+} $line] 2 2] " "]
+    }
+    close $handle
+} -body {
+    function::measure $copy $cases/stimulus.txt
+} -returnCodes error -match glob -result "*no column 'out_q'*"
 
 set failed $tcltest::numTests(Failed)
 cleanupTests

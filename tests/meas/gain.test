@@ -12,15 +12,20 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
-test gain-known-i "I gain of a known tone, tight enough to catch a factor of 2" -body {
+test gain-known "gains of a known tone, tight enough to catch a factor of 2" -body {
     set figures [gain::measure $cases/known.txt $cases/stimulus.txt]
-    near [dict get $figures conv_gain_db] 19.0 0.05
+    list [near [dict get $figures gain_i_db] 19.0 0.05] [near [dict get $figures gain_q_db] 18.0 0.05]
+} -result {1 1}
+
+test gain-worse-q "the gain is the worse of I and Q, here Q" -body {
+    set figures [gain::measure $cases/known.txt $cases/stimulus.txt]
+    near [dict get $figures conv_gain_db] 18.0 0.05
 } -result 1
 
-test gain-known-q "Q gain of a known tone" -body {
-    set figures [gain::measure $cases/known.txt $cases/stimulus.txt]
-    near [dict get $figures gain_q_db] 18.0 0.05
-} -result 1
+test gain-worse-i "the gain is the worse of I and Q, here I" -body {
+    set figures [gain::measure $cases/low_i.txt $cases/stimulus.txt]
+    list [near [dict get $figures conv_gain_db] 17.0 0.05] [near [dict get $figures gain_q_db] 18.0 0.05]
+} -result {1 1}
 
 test gain-quadrature "Q leading I by 90 degrees is no phase error" -body {
     set figures [gain::measure $cases/known.txt $cases/stimulus.txt]
@@ -32,11 +37,23 @@ test gain-phase "Q leading by 91.5 degrees reads 1.5" -body {
     near [dict get $figures iq_phase_error_deg] 1.5 0.05
 } -result 1
 
-test gain-swapped "swapped I and Q read 180 degrees, and the gains trade places" -body {
-    set figures [gain::measure $cases/swapped.txt $cases/stimulus.txt]
-    list [near [dict get $figures iq_phase_error_deg] 180.0 0.05] \
-         [near [dict get $figures conv_gain_db] 18.0 0.05]
-} -result {1 1}
+test gain-drift "a ramp under the tone leaves the gains as they are" -body {
+    set figures [gain::measure $cases/drift.txt $cases/stimulus.txt]
+    list [near [dict get $figures gain_i_db] 19.0 0.05] [near [dict get $figures gain_q_db] 18.0 0.05] \
+         [near [dict get $figures iq_phase_error_deg] 0.0 0.05]
+} -result {1 1 1}
+
+test gain-ramp "a ramp with no tone fails" -body {
+    gain::measure $cases/ramp.txt $cases/stimulus.txt
+} -returnCodes error -match glob -result "*I output holds no clean tone*"
+
+test gain-same "Q equal to I fails" -body {
+    gain::measure $cases/same.txt $cases/stimulus.txt
+} -returnCodes error -match glob -result "*Q leads I by 0.0 degrees*"
+
+test gain-swapped "swapped I and Q fail" -body {
+    gain::measure $cases/swapped.txt $cases/stimulus.txt
+} -returnCodes error -match glob -result "*Q leads I by -90.0 degrees*"
 
 test gain-missing "a missing record fails" -body {
     gain::measure $cases/absent.txt $cases/stimulus.txt

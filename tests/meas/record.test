@@ -83,6 +83,26 @@ test tone-known "amplitude and phase of a sampled cosine" -body {
     list [format %.4f $amplitude] [format %.2f $phase]
 } -result {0.2500 -28.65}
 
+test fit-known "tone, mean and ramp on a grid crowded at one end, with a third harmonic left over" -body {
+    set times {}
+    set values {}
+    set t 0.0
+    while {$t <= 1.01e-6} {
+        lappend times $t
+        lappend values [expr {0.25 * cos(2 * acos(-1) * 2e6 * $t - 0.5) + 0.1 + 0.04 * ($t - 0.5e-6) / 1e-6
+            + 0.05 * cos(2 * acos(-1) * 6e6 * $t)}]
+        set t [expr {$t + ($t < 0.2e-6 ? 0.1e-9 : 2e-9)}]
+    }
+    set fit [signal::fit $times $values 2e6 0 1e-6]
+    list [format %.4f [dict get $fit amplitude]] [format %.2f [dict get $fit phase]] \
+         [format %.4f [dict get $fit mean]] [format %.4f [dict get $fit ramp]] \
+         [format %.4f [dict get $fit residual]]
+} -result {0.2500 -28.65 0.1000 0.0400 0.0354}
+
+test fit-few-points "a window holding too few points fails" -body {
+    signal::fit {0 1e-6 2e-6} {0 1 0} 2e6 0 2e-6
+} -returnCodes error -match glob -result "*only 3 points*"
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

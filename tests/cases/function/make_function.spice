@@ -12,6 +12,10 @@
 *                 with 100 ns time constant from lo_en, 5.73 mV at ready
 *   late_q.txt    as known.txt with a 10 mV tail of 100 ns on Q, 2.87 mV
 *                 at ready
+*   low_i.txt     as known.txt with I at 17 dB
+*   swapped.txt   as known.txt with I and Q exchanged
+*   same.txt      as known.txt with Q equal to I
+*   ramp.txt      no tone after lo_en, I and Q ramp by 0.25 V a 500 ns
 .param h=1.8 w={2*3.141592653589793*2e6}
 .param ai={10m * 10**(19/20)} aq={10m * 10**(18/20)}
 
@@ -28,6 +32,10 @@ r3 i2 0 1k
 r4 q2 0 1k
 bq3 q3 0 v = time < 2.21u ? -6m : {aq} * cos({w} * time + 0.3 + 3.141592653589793/2) + 10m * exp(-(time - 2.2u) / 100n)
 r5 q3 0 1k
+bi4 i4 0 v = time < 2.21u ? 4m  : {10m * 10**(17/20)} * cos({w} * time + 0.3)
+r6 i4 0 1k
+br  r  0 v = time < 2.21u ? 4m  : 4m + 0.25 * (time - 2.21u) / 500n
+r7 r 0 1k
 
 .control
 set wr_vecnames
@@ -43,6 +51,18 @@ wrdata unsettled.txt out_i out_q lo_en ready
 let out_i = v(i)
 let out_q = v(q3)
 wrdata late_q.txt out_i out_q lo_en ready
+let out_i = v(i4)
+let out_q = v(q)
+wrdata low_i.txt out_i out_q lo_en ready
+let out_i = v(q)
+let out_q = v(i)
+wrdata swapped.txt out_i out_q lo_en ready
+let out_i = v(i)
+let out_q = v(i)
+wrdata same.txt out_i out_q lo_en ready
+let out_i = v(r)
+let out_q = v(r)
+wrdata ramp.txt out_i out_q lo_en ready
 echo "if_frequency 2e6" > stimulus.txt
 echo "source_amplitude 0.01" >> stimulus.txt
 echo "clock_frequency 16e6" >> stimulus.txt
