@@ -42,12 +42,16 @@ test-meas:
 	tclsh tests/run_meas.tcl
 
 # Only a last line SIGNOFF PASS is signed off; OPEN leaves pending rows.
+# The bench minutes are printed after a failed run too, and the target
+# still fails.
 signoff: all
-	@for config in $(CONFIGS); do \
+	@status=0; \
+	for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
-	tclsh scripts/bench_minutes.tcl build/signoff
+	    signoff run $$config || { status=1; break; }; \
+	done; \
+	tclsh scripts/bench_minutes.tcl build/signoff || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

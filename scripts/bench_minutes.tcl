@@ -10,6 +10,7 @@ if {$top eq "" || ![file isdirectory $top]} {
 }
 
 set totals [dict create]
+set unfinished {}
 foreach start [glob -nocomplain -directory $top -- */spec/*/*/cells.spice] {
     set folder [file dirname $start]
     set bench [file tail [file dirname $folder]]
@@ -21,8 +22,8 @@ foreach start [glob -nocomplain -directory $top -- */spec/*/*/cells.spice] {
         }
     }
     if {$stop eq ""} {
-        puts stderr "bench_minutes: $folder has no log, so its run did not finish"
-        exit 1
+        lappend unfinished $folder
+        continue
     }
     set minutes [expr {($stop - [file mtime $start]) / 60.0}]
     dict update totals $bench entry {
@@ -33,7 +34,7 @@ foreach start [glob -nocomplain -directory $top -- */spec/*/*/cells.spice] {
         set entry [list [incr runs] [expr {$sum + $minutes}] [expr {max($longest, $minutes)}]]
     }
 }
-if {[dict size $totals] == 0} {
+if {[dict size $totals] == 0 && [llength $unfinished] == 0} {
     puts stderr "bench_minutes: no bench runs under $top"
     exit 1
 }
@@ -43,3 +44,10 @@ dict for {bench entry} [lsort -stride 2 $totals] {
     lassign $entry runs sum longest
     puts [format "%-12s %5d %12.1f %12.1f" $bench $runs $sum $longest]
 }
+
+# A failed sign-off can leave runs without a log. They are listed after
+# the table and fail the script.
+foreach folder [lsort $unfinished] {
+    puts stderr "bench_minutes: $folder has no log, so its run did not finish"
+}
+exit [expr {[llength $unfinished] > 0}]
