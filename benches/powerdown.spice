@@ -7,8 +7,10 @@
 .include common/drivers.spice
 
 * reltol relaxed from 1e-3 halves the run time with the LO running; the
-* gain bench at typical moved by 0.02 dB
-.options reltol=3e-3
+* gain bench at typical moved by 0.02 dB. KLU in place of Sparse takes a
+* fifth off the gain bench's CPU time and moved its I and Q gains by
+* 0.04 dB at most.
+.options reltol=3e-3 klu
 
 .param flo=433.92e6 fclk=16e6 pd_fall=100n pd_rise=2.5u
 .param start={pd_rise + 1u} periods=216 stop={start + periods/flo}
@@ -46,7 +48,11 @@ cready ready 0 10f
 .save v(pd) v(ready) v(vdd) i(vdd)
 
 .control
-tran 0.5n $&stop 0 100p
+* The 1 ns step limit is the trim bench's. Once the LO starts, the
+* corners of its pulse sources are breakpoints, and ngspice holds each
+* step after one to a tenth of the gap to the next, so the steps are
+* fine only while the LO runs.
+tran 0.5n $&stop 0 1n
 
 * whole LO periods from 1.0 us after pd rises, at full resolution
 meas tran powerdown_current avg i(vdd) from=$&start to=$&stop

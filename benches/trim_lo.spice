@@ -7,10 +7,16 @@
 .include common/drivers.spice
 
 * reltol relaxed from 1e-3 halves the run time with the LO running; the
-* gain bench at typical moved by 0.02 dB
-.options reltol=3e-3
+* gain bench at typical moved by 0.02 dB. KLU in place of Sparse takes a
+* fifth off the gain bench's CPU time and moved its I and Q gains by
+* 0.04 dB at most.
+.options reltol=3e-3 klu
 
-.param fclk=16e6 flo=433.92e6 pd_fall=100n lo_start=2.6u stop=3.1u
+* The offset is averaged over whole LO periods from 250 ns after the LO
+* starts. The run ends 50 periods later, since every step with the LO
+* running is costly.
+.param fclk=16e6 flo=433.92e6 pd_fall=100n lo_start=2.6u
+.param stop={lo_start + 250n + 50.5/flo}
 .csparam fclk={fclk} flo={flo} lo_start={lo_start} stop={stop}
 
 * ------------------------------------------------------------------
@@ -38,8 +44,18 @@ cqp if_qp 0 1p
 cqn if_qn 0 1p
 cready ready 0 10f
 
+* only what the measurement reads is kept
+.save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(pd) v(ready) v(vdd)
++ v(xdut.cmp_clk) v(xdut.hold)
++ v(xdut.ti5) v(xdut.ti4) v(xdut.ti3) v(xdut.ti2) v(xdut.ti1) v(xdut.ti0)
++ v(xdut.tq5) v(xdut.tq4) v(xdut.tq3) v(xdut.tq2) v(xdut.tq1) v(xdut.tq0)
+
 .control
-tran 0.5n $&stop 0 100p
+* The 1 ns step limit is the trim bench's. Once the LO starts, the
+* corners of its pulse sources are breakpoints, and ngspice holds each
+* step after one to a tenth of the gap to the next, so the steps are
+* fine only while the LO runs.
+tran 0.5n $&stop 0 1n
 let out_i = v(if_ip) - v(if_in)
 let out_q = v(if_qp) - v(if_qn)
 let supply = v(vdd)[0]
