@@ -204,12 +204,10 @@ proc signal::tone {times values frequency start stop} {
     return [list $amplitude $phase]
 }
 
-# Least-squares fit of v(t) = mean + ramp * (t - centre) / span
-# + A cos(2 pi f t + phase) over [start, stop]. Each point is weighted by
-# the time it stands for, so a grid that crowds its points round the LO
-# edges does not bias the fit. The residual is the rms of what the four
-# terms leave. Returns a dict of mean, ramp, amplitude, phase (degrees)
-# and residual.
+# Least-squares fit of mean + ramp * (t - centre) / span
+# + amplitude * cos(2 pi f t + phase) over [start, stop], with the rms
+# residual. Each point is weighted by the time it stands for, because the
+# simulator crowds its points round the LO edges.
 proc signal::fit {times values frequency start stop} {
     if {$stop <= $start} {
         error "fit: empty window $start to $stop"
