@@ -7,8 +7,10 @@
 .include common/drivers.spice
 
 * reltol relaxed from 1e-3 halves the run time with the LO running; the
-* gain bench at typical moved by 0.02 dB
-.options reltol=3e-3
+* gain bench at typical moved by 0.02 dB. KLU in place of Sparse takes a
+* fifth off the gain bench's CPU time and moved its I and Q gains by
+* 0.04 dB at most.
+.options reltol=3e-3 klu
 
 .param flo=433.92e6 fif=2e6 aoc=10m fclk=16e6
 .param pd_fall=100n stop=3.1u window={1/fif}
