@@ -48,11 +48,9 @@ cready ready 0 10f
 .save v(pd) v(ready) v(vdd) i(vdd)
 
 .control
-* The 1 ns step limit is the trim bench's. Once the LO starts, the
-* corners of its pulse sources are breakpoints, and ngspice holds each
-* step after one to a tenth of the gap to the next, so the steps are
-* fine only while the LO runs.
-tran 0.5n $&stop 0 1n
+* The gate-level sequencer needs the 100 ps step limit through the
+* wake-up. At slow_cold, with 250 ps or 1 ns, ready never rose.
+tran 0.5n $&stop 0 100p
 
 * whole LO periods from 1.0 us after pd rises, at full resolution
 meas tran powerdown_current avg i(vdd) from=$&start to=$&stop
