@@ -4,7 +4,8 @@
 source [file join [file dirname [info script]] record.tcl]
 
 namespace eval gain {
-    # largest fit residual, as a share of the tone's rms
+    # Largest fit residual as a share of the tone's rms. The LO ripple
+    # leaves about 0.1 in the gain and function records at typical.
     variable residual_limit 0.5
     # smallest tone, the simulator's voltage resolution (vntol)
     variable tone_floor 1e-6
