@@ -36,7 +36,10 @@ include mk/logic.mk
 # ------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------
-test: test-meas test-rtl signoff
+# The tests take a core or two, so they run beside the sign-off, each
+# target's output printed whole when it ends.
+test:
+	$(MAKE) -j3 --output-sync=target test-meas test-rtl signoff
 
 test-meas:
 	tclsh tests/run_meas.tcl
@@ -48,7 +51,7 @@ signoff: all
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || { status=1; break; }; \
+	    signoff run $$config || status=1; \
 	done; \
 	tclsh scripts/bench_minutes.tcl build/signoff || status=1; \
 	exit $$status
