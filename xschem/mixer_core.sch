@@ -18,13 +18,13 @@ C {devices/opin.sym} 0 -40 0 0 {name=p10 lab=qn}
 C {devices/iopin.sym} 0 0 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} 0 40 0 0 {name=p12 lab=vss}
 T {final LO drivers, park when run is low} 300 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MPA0 W=6 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=MPA0 W=24 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -270 0 0 {name=l1 sig_type=std_logic lab=nd0}
 C {devices/lab_pin.sym} 320 -330 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l3 sig_type=std_logic lab=lo0}
 C {devices/lab_pin.sym} 320 -300 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {pull-up of the NAND, edge into the inverter} 360 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MPB0 W=6 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {wide pull-up, so the gate falls as fast as it rises} 360 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MPB0 W=24 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -170 0 0 {name=l5 sig_type=std_logic lab=nd0}
 C {devices/lab_pin.sym} 320 -230 0 0 {name=l6 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l7 sig_type=std_logic lab=run}
@@ -34,34 +34,34 @@ C {devices/lab_pin.sym} 320 -130 0 0 {name=l9 sig_type=std_logic lab=nd0}
 C {devices/lab_pin.sym} 320 -70 0 0 {name=l10 sig_type=std_logic lab=sn0}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l11 sig_type=std_logic lab=lo0}
 C {devices/lab_pin.sym} 320 -100 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {series pair, twice the pull-up drive} 360 -110 0 0 0.2 0.2 {}
+T {series pair, slower than the pull-up on purpose} 360 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MNB0 W=8 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l13 sig_type=std_logic lab=sn0}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l15 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 450 -300 0 0 {name=MPI0 W=48 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 450 -300 0 0 {name=MPI0 W=40 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 -270 0 0 {name=l17 sig_type=std_logic lab=g0}
 C {devices/lab_pin.sym} 470 -330 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 430 -300 0 0 {name=l19 sig_type=std_logic lab=nd0}
 C {devices/lab_pin.sym} 470 -300 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {drives two 80 um switch gates, about 250 fF} 510 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 450 -100 0 0 {name=MNI0 W=24 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 450 -100 0 0 {name=MNI0 W=32 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 -130 0 0 {name=l21 sig_type=std_logic lab=g0}
 C {devices/lab_pin.sym} 470 -70 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 430 -100 0 0 {name=l23 sig_type=std_logic lab=nd0}
 C {devices/lab_pin.sym} 470 -100 0 0 {name=l24 sig_type=std_logic lab=vss}
-T {2:1 P:N for equal edges, sharp fall ends the window} 510 -110 0 0 0.2 0.2 {}
+T {skewed to a sharp fall, each gate high under half a period} 510 -110 0 0 0.2 0.2 {}
 C {devices/capa.sym} 450 50 0 0 {name=CG0 m=1 value=40f footprint=1206 device="wire load estimate"}
 C {devices/lab_pin.sym} 450 20 0 0 {name=l25 sig_type=std_logic lab=g0}
 C {devices/lab_pin.sym} 450 80 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {gate route to both switches, estimate} 490 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MPA90 W=6 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MPA90 W=24 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -270 0 0 {name=l27 sig_type=std_logic lab=nd90}
 C {devices/lab_pin.sym} 820 -330 0 0 {name=l28 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 -300 0 0 {name=l29 sig_type=std_logic lab=lo90}
 C {devices/lab_pin.sym} 820 -300 0 0 {name=l30 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MPB90 W=6 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -200 0 0 {name=MPB90 W=24 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l31 sig_type=std_logic lab=nd90}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l32 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l33 sig_type=std_logic lab=run}
@@ -76,12 +76,12 @@ C {devices/lab_pin.sym} 820 -30 0 0 {name=l39 sig_type=std_logic lab=sn90}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l41 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 950 -300 0 0 {name=MPI90 W=48 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 950 -300 0 0 {name=MPI90 W=40 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 970 -270 0 0 {name=l43 sig_type=std_logic lab=g90}
 C {devices/lab_pin.sym} 970 -330 0 0 {name=l44 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 930 -300 0 0 {name=l45 sig_type=std_logic lab=nd90}
 C {devices/lab_pin.sym} 970 -300 0 0 {name=l46 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 950 -100 0 0 {name=MNI90 W=24 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 950 -100 0 0 {name=MNI90 W=32 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 970 -130 0 0 {name=l47 sig_type=std_logic lab=g90}
 C {devices/lab_pin.sym} 970 -70 0 0 {name=l48 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 930 -100 0 0 {name=l49 sig_type=std_logic lab=nd90}
@@ -89,12 +89,12 @@ C {devices/lab_pin.sym} 970 -100 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 950 50 0 0 {name=CG90 m=1 value=40f footprint=1206 device="wire load estimate"}
 C {devices/lab_pin.sym} 950 20 0 0 {name=l51 sig_type=std_logic lab=g90}
 C {devices/lab_pin.sym} 950 80 0 0 {name=l52 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=MPA180 W=6 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=MPA180 W=24 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -270 0 0 {name=l53 sig_type=std_logic lab=nd180}
 C {devices/lab_pin.sym} 1320 -330 0 0 {name=l54 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 -300 0 0 {name=l55 sig_type=std_logic lab=lo180}
 C {devices/lab_pin.sym} 1320 -300 0 0 {name=l56 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=MPB180 W=6 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=MPB180 W=24 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -170 0 0 {name=l57 sig_type=std_logic lab=nd180}
 C {devices/lab_pin.sym} 1320 -230 0 0 {name=l58 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1280 -200 0 0 {name=l59 sig_type=std_logic lab=run}
@@ -109,12 +109,12 @@ C {devices/lab_pin.sym} 1320 -30 0 0 {name=l65 sig_type=std_logic lab=sn180}
 C {devices/lab_pin.sym} 1320 30 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l67 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} 1320 0 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1450 -300 0 0 {name=MPI180 W=48 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1450 -300 0 0 {name=MPI180 W=40 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1470 -270 0 0 {name=l69 sig_type=std_logic lab=g180}
 C {devices/lab_pin.sym} 1470 -330 0 0 {name=l70 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1430 -300 0 0 {name=l71 sig_type=std_logic lab=nd180}
 C {devices/lab_pin.sym} 1470 -300 0 0 {name=l72 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1450 -100 0 0 {name=MNI180 W=24 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1450 -100 0 0 {name=MNI180 W=32 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1470 -130 0 0 {name=l73 sig_type=std_logic lab=g180}
 C {devices/lab_pin.sym} 1470 -70 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1430 -100 0 0 {name=l75 sig_type=std_logic lab=nd180}
@@ -122,12 +122,12 @@ C {devices/lab_pin.sym} 1470 -100 0 0 {name=l76 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1450 50 0 0 {name=CG180 m=1 value=40f footprint=1206 device="wire load estimate"}
 C {devices/lab_pin.sym} 1450 20 0 0 {name=l77 sig_type=std_logic lab=g180}
 C {devices/lab_pin.sym} 1450 80 0 0 {name=l78 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=MPA270 W=6 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=MPA270 W=24 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -270 0 0 {name=l79 sig_type=std_logic lab=nd270}
 C {devices/lab_pin.sym} 1820 -330 0 0 {name=l80 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=l81 sig_type=std_logic lab=lo270}
 C {devices/lab_pin.sym} 1820 -300 0 0 {name=l82 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=MPB270 W=6 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=MPB270 W=24 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -170 0 0 {name=l83 sig_type=std_logic lab=nd270}
 C {devices/lab_pin.sym} 1820 -230 0 0 {name=l84 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l85 sig_type=std_logic lab=run}
@@ -142,12 +142,12 @@ C {devices/lab_pin.sym} 1820 -30 0 0 {name=l91 sig_type=std_logic lab=sn270}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l92 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l93 sig_type=std_logic lab=run}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l94 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1950 -300 0 0 {name=MPI270 W=48 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1950 -300 0 0 {name=MPI270 W=40 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1970 -270 0 0 {name=l95 sig_type=std_logic lab=g270}
 C {devices/lab_pin.sym} 1970 -330 0 0 {name=l96 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1930 -300 0 0 {name=l97 sig_type=std_logic lab=nd270}
 C {devices/lab_pin.sym} 1970 -300 0 0 {name=l98 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1950 -100 0 0 {name=MNI270 W=24 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1950 -100 0 0 {name=MNI270 W=32 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1970 -130 0 0 {name=l99 sig_type=std_logic lab=g270}
 C {devices/lab_pin.sym} 1970 -70 0 0 {name=l100 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1930 -100 0 0 {name=l101 sig_type=std_logic lab=nd270}
