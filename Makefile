@@ -11,7 +11,10 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist logic test test-meas test-rtl signoff minutes clean
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUTS  := build/layout/mixer_core.gds
+
+.PHONY: all netlist logic layout test test-meas test-rtl signoff minutes clean
 
 all: netlist logic
 
@@ -29,6 +32,18 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; exit 1; }
 
 # ------------------------------------------------------------------
+# Drawn cells
+# ------------------------------------------------------------------
+layout: $(LAYOUTS)
+
+# Magic exits 0 even when the script stops, so the GDS is checked too
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1 </dev/null
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
+
+# ------------------------------------------------------------------
 # Sequencer views
 # ------------------------------------------------------------------
 include mk/logic.mk
@@ -42,7 +57,7 @@ test-meas:
 	tclsh tests/run_meas.tcl
 
 # Only a last line SIGNOFF PASS is signed off; OPEN leaves pending rows.
-signoff: all
+signoff: all layout
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; \

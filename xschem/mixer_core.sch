@@ -52,10 +52,6 @@ C {devices/lab_pin.sym} 470 -70 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 430 -100 0 0 {name=l23 sig_type=std_logic lab=nd0}
 C {devices/lab_pin.sym} 470 -100 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {skewed to a sharp fall, each gate high under half a period} 510 -110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 450 50 0 0 {name=CG0 m=1 value=40f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 450 20 0 0 {name=l25 sig_type=std_logic lab=g0}
-C {devices/lab_pin.sym} 450 80 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {gate route to both switches, estimate} 490 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MPA90 W=24 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -270 0 0 {name=l27 sig_type=std_logic lab=nd90}
 C {devices/lab_pin.sym} 820 -330 0 0 {name=l28 sig_type=std_logic lab=vdd}
@@ -86,9 +82,6 @@ C {devices/lab_pin.sym} 970 -130 0 0 {name=l47 sig_type=std_logic lab=g90}
 C {devices/lab_pin.sym} 970 -70 0 0 {name=l48 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 930 -100 0 0 {name=l49 sig_type=std_logic lab=nd90}
 C {devices/lab_pin.sym} 970 -100 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 950 50 0 0 {name=CG90 m=1 value=40f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 950 20 0 0 {name=l51 sig_type=std_logic lab=g90}
-C {devices/lab_pin.sym} 950 80 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=MPA180 W=24 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -270 0 0 {name=l53 sig_type=std_logic lab=nd180}
 C {devices/lab_pin.sym} 1320 -330 0 0 {name=l54 sig_type=std_logic lab=vdd}
@@ -119,9 +112,6 @@ C {devices/lab_pin.sym} 1470 -130 0 0 {name=l73 sig_type=std_logic lab=g180}
 C {devices/lab_pin.sym} 1470 -70 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1430 -100 0 0 {name=l75 sig_type=std_logic lab=nd180}
 C {devices/lab_pin.sym} 1470 -100 0 0 {name=l76 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1450 50 0 0 {name=CG180 m=1 value=40f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 1450 20 0 0 {name=l77 sig_type=std_logic lab=g180}
-C {devices/lab_pin.sym} 1450 80 0 0 {name=l78 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=MPA270 W=24 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -270 0 0 {name=l79 sig_type=std_logic lab=nd270}
 C {devices/lab_pin.sym} 1820 -330 0 0 {name=l80 sig_type=std_logic lab=vdd}
@@ -152,9 +142,6 @@ C {devices/lab_pin.sym} 1970 -130 0 0 {name=l99 sig_type=std_logic lab=g270}
 C {devices/lab_pin.sym} 1970 -70 0 0 {name=l100 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1930 -100 0 0 {name=l101 sig_type=std_logic lab=nd270}
 C {devices/lab_pin.sym} 1970 -100 0 0 {name=l102 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1950 50 0 0 {name=CG270 m=1 value=40f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 1950 20 0 0 {name=l103 sig_type=std_logic lab=g270}
-C {devices/lab_pin.sym} 1950 80 0 0 {name=l104 sig_type=std_logic lab=vss}
 T {switches, rf-side device gated by the later phase of the pair} 300 150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 300 0 0 {name=MSIPa W=80 L=0.15 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 270 0 0 {name=l105 sig_type=std_logic lab=mIP}
@@ -198,20 +185,3 @@ C {devices/lab_pin.sym} 1820 420 0 0 {name=l133 sig_type=std_logic lab=qn}
 C {devices/lab_pin.sym} 1820 480 0 0 {name=l134 sig_type=std_logic lab=mQN}
 C {devices/lab_pin.sym} 1780 450 0 0 {name=l135 sig_type=std_logic lab=g180}
 C {devices/lab_pin.sym} 1820 450 0 0 {name=l136 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 300 650 0 0 {name=CRF m=1 value=50f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 300 620 0 0 {name=l137 sig_type=std_logic lab=rf}
-C {devices/lab_pin.sym} 300 680 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {rf route to four switches, estimate} 340 640 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 650 0 0 {name=CIP m=1 value=20f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 800 620 0 0 {name=l139 sig_type=std_logic lab=ip}
-C {devices/lab_pin.sym} 800 680 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {route to the TIA inputs, estimate} 840 640 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1300 650 0 0 {name=CIN m=1 value=20f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 1300 620 0 0 {name=l141 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 1300 680 0 0 {name=l142 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1800 650 0 0 {name=CQP m=1 value=20f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 1800 620 0 0 {name=l143 sig_type=std_logic lab=qp}
-C {devices/lab_pin.sym} 1800 680 0 0 {name=l144 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 2300 650 0 0 {name=CQN m=1 value=20f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 2300 620 0 0 {name=l145 sig_type=std_logic lab=qn}
-C {devices/lab_pin.sym} 2300 680 0 0 {name=l146 sig_type=std_logic lab=vss}
