@@ -55,6 +55,8 @@ proc label_at {name layer x y} {
     label $name c $layer
 }
 
+# Guard ring extent of the kit generator about the device centre, read
+# from its output for L = 0.15
 proc half_width {type nf} {
     if {[string match *pfet* $type]} {
         return [expr {$nf * 0.24 + 0.835}]
@@ -94,7 +96,7 @@ proc track_y {net} {
 load mixer_core -silent
 box values 0 0 0 0
 
-# taps of every track, as {x net} pairs, and the x extent of each cut net
+# via2 taps as {x track net}, and the x extent of every net
 set taps {}
 set extents [dict create]
 
@@ -124,7 +126,6 @@ proc device {name role x_left outer inner gate} {
     lassign [dict get $sizes $role] type total nf
     set w [expr {double($total) / $nf}]
     set hw [half_width $type $nf]
-    set ring_y [half_height $type $w]
     set pfet [string match *pfet* $type]
 
     set x_outer [expr {$x_left + $line_width / 2.0}]
