@@ -85,7 +85,7 @@ read from the schematic of commit 311438c with::
 The narrower window costs about 1 dB of conversion gain at every corner.
 The gain bench on the schematic of commit 311438c reads 18.94, 19.82 and
 17.78 dB at typical, slow_cold and fast_hot, against 19.94, 20.81 and
-18.80 dB before.
+18.80 dB in the CI run of commit 257834c.
 
 With the drawn core of commit 29506fe (extracted capacitance, about
 95 fF on each gate line), the same command reads windows of 21.8, 21.0
