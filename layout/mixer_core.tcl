@@ -33,9 +33,8 @@ set rail_width   1.00
 
 # Tracks from top to bottom. rf is the spine on top and the outputs
 # leave along the bottom. local carries nd and the pair mid nodes, and
-# stack carries sn, each cut to its own group. The outputs sit between
-# two vss tracks so that each has the same neighbours on both sides.
-set tracks {rf lo0 lo90 lo180 lo270 run g0 g90 g180 g270 local stack vss_above ip in qp qn vss_below}
+# stack carries sn, each cut to its own group.
+set tracks {rf lo0 lo90 lo180 lo270 run g0 g90 g180 g270 local stack ip in qp qn}
 
 # ------------------------------------------------------------------
 # Drawing helpers, in um on the 5 nm grid
@@ -97,19 +96,18 @@ proc track_y {net} {
 load mixer_core -silent
 box values 0 0 0 0
 
-# via2 taps as {x track net}, and the x extent of every net on a track
+# via2 taps as {x track net}, and the x extent of every net
 set taps {}
 set extents [dict create]
 
 proc tap {x track net} {
     global taps extents
     lappend taps [list $x $track $net]
-    set key $track:$net
-    if {[dict exists $extents $key]} {
-        lassign [dict get $extents $key] low high
-        dict set extents $key [list [expr {min($low, $x)}] [expr {max($high, $x)}] $track]
+    if {[dict exists $extents $net]} {
+        lassign [dict get $extents $net] low high
+        dict set extents $net [list [expr {min($low, $x)}] [expr {max($high, $x)}] $track]
     } else {
-        dict set extents $key [list $x $x $track]
+        dict set extents $net [list $x $x $track]
     }
 }
 
@@ -195,9 +193,8 @@ proc device {name role x_left outer inner gate} {
     rect metal1 [expr {$x_gate - $line_width / 2.0}] [expr {-$pad_high}] $gate_right $pad_high
     rect via1 [expr {$x_gate - 0.13}] -0.13 [expr {$x_gate + 0.13}] 0.13
 
-    # guard ring onto its rail, under 3 um wide so that the wide-metal
-    # spacing does not reach the gate strap beside the guard bar
-    set guard_x [expr {min($nf * 0.24 + 0.545, 1.4)}]
+    # guard ring onto its rail
+    set guard_x [expr {$nf * 0.24 + 0.545}]
     if {$pfet} {
         rect metal1 [expr {$cx - $guard_x}] [expr {$w / 2.0 + 0.75}] [expr {$cx + $guard_x}] $rail_inner
     } else {
@@ -223,8 +220,6 @@ proc terminal_line {x net} {
         vss {
             rect metal2 $x1 [expr {-$rail_outer + 0.1}] $x2 $line_reach
             rect via1 [expr {$x - 0.13}] [expr {-$rail_outer + 0.2}] [expr {$x + 0.13}] [expr {-$rail_inner - 0.2}]
-            tap $x vss_above vss
-            tap $x vss_below vss
         }
         default {
             rect metal2 $x1 [expr {-$line_reach}] $x2 $line_reach
@@ -268,7 +263,7 @@ set x_end [expr {$x - $line_space}]
 # Tracks, vias and rails
 # ------------------------------------------------------------------
 set half_track [expr {$track_width / 2.0}]
-dict for {key extent} $extents {
+dict for {net extent} $extents {
     lassign $extent low high track
     set y [track_y $track]
     if {$track in {local stack}} {
