@@ -87,7 +87,7 @@ The gain bench on the schematic of commit 311438c reads 18.94, 19.82 and
 17.78 dB at typical, slow_cold and fast_hot, against 19.94, 20.81 and
 18.80 dB in the CI run of commit 257834c.
 
-With the drawn core of commit 29506fe (extracted capacitance, about
+With the drawn core of commit 44d37a0 (extracted capacitance, about
 95 fF on each gate line), the same command reads windows of 21.8, 21.0
-and 22.4% and overlaps of -74.0, -92.2 and -59.3 ps at typical,
+and 22.4% and overlaps of -71.9, -89.5 and -57.6 ps at typical,
 slow_cold and fast_hot.
