@@ -11,7 +11,10 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist logic test test-meas test-rtl signoff minutes crossings records clean
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUTS  := build/layout/mixer_core.gds
+
+.PHONY: all netlist logic layout test test-meas test-rtl signoff minutes crossings records clean
 
 all: netlist logic
 
@@ -27,6 +30,18 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; exit 1; }
+
+# ------------------------------------------------------------------
+# Drawn cells
+# ------------------------------------------------------------------
+layout: $(LAYOUTS)
+
+# Magic exits 0 even when the script stops, so the GDS is checked too
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1 </dev/null
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
 # ------------------------------------------------------------------
 # Sequencer views
@@ -47,7 +62,7 @@ test-meas:
 # Only a last line SIGNOFF PASS is signed off; OPEN leaves pending rows.
 # The bench minutes are printed after a failed run too, and the target
 # still fails.
-signoff: all
+signoff: all layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
@@ -59,10 +74,10 @@ signoff: all
 # ------------------------------------------------------------------
 # Records kept in doc/, outside CI
 # ------------------------------------------------------------------
-crossings: all
+crossings: all layout
 	tclsh scripts/records.tcl crossings doc/crossings.rst
 
-records: all
+records: all layout
 	tclsh scripts/records.tcl ramp doc/vdd_ramp.rst
 
 clean:
