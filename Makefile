@@ -76,6 +76,7 @@ signoff: all layout
 # ------------------------------------------------------------------
 crossings: all layout
 	tclsh scripts/records.tcl crossings doc/crossings.rst
+	tclsh scripts/records.tcl duty doc/duty.rst
 
 records: all layout
 	tclsh scripts/records.tcl ramp doc/vdd_ramp.rst

@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------
 .include common/drivers.spice
 
-.param flo=433.92e6 vcm=0.7
+.param flo=433.92e6 vcm=0.7 duty=0.5
 .param settle=40n periods=5 stop={settle + periods/flo}
 .csparam flo={flo} settle={settle} stop={stop}
 
@@ -15,7 +15,7 @@ vdd  vdd  0 {vdd}
 ven  en   0 {vdd}
 vrun run  0 {vdd}
 vdrv vdrv 0 {vdd}
-xdrive lo_0 lo_90 lo_180 lo_270 vdrv 0 lo_drive flo={flo}
+xdrive lo_0 lo_90 lo_180 lo_270 vdrv 0 lo_drive flo={flo} duty={duty}
 
 * ------------------------------------------------------------------
 * LO path as the top level wires it

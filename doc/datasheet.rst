@@ -74,3 +74,24 @@ Settle                      2      ready asserted at the end
 The DAC searches on whole 2 mV steps at the output and adds half a step
 after the last decision, so the residual of an ideal search lies within
 1 mV. The code is held until the next power-down.
+
+5 Layout
+========
+
+The switching core with its four final LO drivers (mixer_core) is drawn
+in Magic by layout/mixer_core.tcl as one row of the four series pairs
+and the drivers, with the four phase lines running the full row so that
+each has the same length and crossings. The figures below come from the
+sign-off of signoff/mixer_core.toml on the layout of commit 66f72e6
+(LVS check). The other blocks are not drawn yet, so the macro's area is
+not known.
+
+=========================== ====================
+Item                        Value
+=========================== ====================
+Core bounding box           210.9 um x 15.2 um
+Core area                   3203 um2
+Extracted wiring            1083 fF
+=========================== ====================
+
+.. image:: mixer_core_layout.png

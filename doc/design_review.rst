@@ -81,8 +81,8 @@ the plan (R1 to R8) and of a second one (C1 to C4).
      - A power-on reset from the bias block is ORed with pd; unused
        states return to reset.
      - Icarus test from random register states. The recorded gate-level
-       run of a vdd ramp with pd held low is not made yet and stands in
-       the pending list.
+       run of a vdd ramp with pd held low (make records) fails and stands
+       in the pending list; see the note on the supply-ramp record.
    * - R7
      - A mirror gate isolated by a pass switch keeps its active level on
        its capacitance for milliseconds after pd rises.
@@ -133,3 +133,175 @@ the plan (R1 to R8) and of a second one (C1 to C4).
        wrong final state.
      - startup tests: a trace at 80% by 500 ns and 98% by 1500 ns reads
        1500 ns.
+
+2 Review of the first whole circuit
+===================================
+
+The first whole circuit was read against its records and netlists, and
+the findings below (D1 to D12) were repaired in the circuit, the benches
+and the measurements. Each row names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - The TIA first stage was a PMOS pair whose NMOS sinks, set by the
+       common-mode loop, carried the whole stage current and added noise
+       with no gain. It was not inverter-based.
+     - high
+     - Stage 1 is complementary. The PMOS pair (400/0.7 lvt) sits under
+       the head source, and an NMOS pair (240/0.5 lvt) over a tail
+       source (166/0.5) driven by the common-mode loop, so the stage
+       keeps its own common-mode rejection (R1). A DC-coupled NMOS pair
+       leaves its tail under 50 mV at slow_cold, so its gates take the
+       inputs through 5 pF, are biased from a replica that puts the tail
+       near 0.3 V, and are precharged while hold is high.
+     - noise (D6 method) 7.09, 5.77 and 8.54 dB at typical, slow_cold
+       and fast_hot, against 15.30 dB for the first stage at typical
+       (signoff sim noise, circuits of commits c52e42e and 7a61673).
+       tia_loop, cm_loop, vcm_loop, gain and trim met at every corner on
+       the new stage.
+   * - D2
+     - offset_trimmed passed with no trim at all: the untrimmed spread of
+       the mismatch samples was already under the limit, so a dead DAC
+       bit, swapped bits or a stuck search would have passed.
+     - high
+     - trim_inject draws a known offset of about +-20, +-45 and +-60 mV
+       through a 20 kohm kit resistor into one input of each TIA (I and
+       Q of opposite sign) and prints the code, the residual and the LSB
+       of the run. The DAC units are now one device each, so each draws
+       its own mismatch.
+     - Row trim_injected, at most 8 mV at every corner and every
+       injected offset: 0.93, 1.03 and 0.39 mV at worst (typical,
+       slow_cold, fast_hot; signoff sim trim_inject, circuit of commit
+       873da8d). A stuck DAC bit fails the step check of D8.
+   * - D3
+     - Each final LO gate was high 53 to 55% of the period at the switch
+       threshold, so the windows were 28 to 30% and adjacent paths
+       conducted together for 71 to 114 ps, tying the I and Q TIA inputs
+       together through rf.
+     - high
+     - The NAND pull-ups are 24 um and the final inverters 40/32, so
+       each gate falls faster than it rises and is high 46 to 48% of the
+       period. Windows are 21 to 23% with gaps of 40 to 90 ps, on the
+       schematic and on the drawn core. The gain cost is about 1 dB.
+     - Rows lo_window (at most 25%) and lo_overlap (at most 0 ps) at
+       every corner from the lo_window bench; lo_window tests. The 48%
+       and 52% duty cases are in the LO duty crossings.
+   * - D4
+     - The gain fit projected one period on a tone, so a 0.25 V ramp
+       with no tone read 18.0 dB, and only I gated, so Q equal to I
+       passed. function had the same fit.
+     - medium
+     - gain and function share one least-squares fit of offset, ramp
+       and the tone's two phases over the window. A record fails when
+       its tone is under 1 uV, when the fit residual exceeds half the
+       tone's rms, or when Q does not lead I by 90 +-45 deg.
+       conv_gain_db is the worse of I and Q, and both are printed.
+     - gain and function tests: a ramp with no tone, Q equal to I and
+       swapped I and Q fail; the known tone reads 19.0 and 18.0 dB
+       within 0.05 dB, the worse picked in both orders.
+   * - D5
+     - iq_phase read 0 deg by symmetry with no mismatch, and the 0.002
+       to 0.26 deg it printed was reltol noise.
+     - medium
+     - gain_mismatch runs the gain deck at reltol 1e-3 over three fixed
+       mismatch draws at typical.
+     - Row iq_phase_mismatch, at most 2 deg: 0.024, 0.221 and 0.111 deg,
+       against 0.012 deg with no mismatch (signoff sim gain_mismatch
+       --samples 3, circuit of commit 2069125).
+   * - D6
+     - The noise bench held only the I+ pair on, so the other input
+       floated and most of the output noise was vcm and common-mode loop
+       noise turned differential; the source was referred to the
+       corner's temperature.
+     - medium
+     - Both inputs of each TIA see rf through 4(Rs+Ron), as in the
+       running case of tia_loop. The source's share is taken at 290 K,
+       and the figure is printed as an estimate from .noise.
+     - noise at every corner; noise tests with a known 12.97 dB answer
+       and missing or garbled inputs.
+   * - D7
+     - Input 1 dB compression at slow_cold computed near -18.9 dBm, under
+       the -18 dBm row.
+     - medium
+     - Open. Taken up with the channel model, which needs a compression
+       run on transistors at every corner.
+     - Not run yet; the rows ip1db and model_gain_match stand in the
+       pending list.
+   * - D8
+     - trim read only differential outputs, so a channel latched at a
+       rail read 0 mV and passed.
+     - medium
+     - trim checks each channel's output common mode within 0.45 to
+       0.95 V, and that the offset before plus the step of the final
+       code (half LSB included) lands within 2 LSB of the offset after,
+       with the LSB taken from the first trial of the same run.
+     - trim tests: a flat record, a railed record and a record whose
+       output misses its code's step (bit 3 dead) must fail.
+   * - D9
+     - The trim known-answer record stepped once, so a swapped cmp_clk
+       edge, a wrong hold edge or a window 600 ns early all passed.
+     - medium
+     - New records hold a level of their own in each phase: settle, the
+       offset before the sign decision, each cmp_clk high phase, each
+       trial, the search result, the half LSB and after ready.
+     - trim tests on those records: offsets before and after, the five
+       trial levels, the LSB and the codes, in both orders of the worse
+       channel.
+   * - D10
+     - The port order of the SPICE sequencer views was never checked;
+       swapping ti4 and ti3 in the cosim view passed.
+     - medium
+     - The cosim and gates smoke decks drive the comparator pins with
+       decisions 1 0 1 0 1 0 (I) and 0 0 1 0 1 0 (Q), which search to
+       codes 101010 and 010101.
+     - Smoke decks: all 12 code bits after each of the five trials and
+       at the end, 144 levels. The ti4 and ti3 swap in the cosim view
+       now fails 12 of them (scratch edit, reverted).
+   * - D11
+     - An unresolved comparator keeps its SR-latch state, so a dead zone
+       read as offset in the comparator bench and as a full-scale code
+       in the trim.
+     - medium
+     - Each trial of the comparator bench follows a 50 mV decision of
+       the opposite sign, and the bench measures the decision time for
+       1 mV past the trip point in both directions.
+     - Row comparator_decision, at most 20 ns at every corner: 4.57,
+       8.08 and 3.34 ns (signoff sim comparator, circuit of commit
+       f93cb48). Icarus stuck_test records that a stuck comparator ends
+       at full scale with ready high and no flag (RTL and gates).
+   * - D12
+     - CI took 67 to 73 minutes against a 30-minute aim; trim_lo and
+       powerdown forced 100 ps steps through the whole run and trim_lo
+       saved every node.
+     - medium
+     - KLU in the LO benches; trim_lo steps at 1 ns until the LO starts,
+       saves only what it reads and averages 50 LO periods. powerdown
+       keeps 100 ps, because the gate-level sequencer did not wake at
+       slow_cold with 250 ps or 1 ns. The tests run beside the
+       sign-off, and the minutes of each bench are printed after a
+       failed run too.
+     - Minutes a run at typical, before and after: function 34.3 and
+       23.6, trim_lo 8.8 and 4.0, powerdown 27.0 and 11.3 (single runs
+       on a loaded machine, circuit of commit 2069125). CI prints the
+       minutes of each bench.
+
+The lesser remarks of the same reading were handled as follows. The
+trim DAC's current sources are one device a unit, so each unit draws its
+own mismatch (they were copies made with m, which share one draw). The
+ideal comparator of the Icarus benches looks at its input 1 ns after
+its clock edge instead of in the step where the flops move. An Icarus
+case lets pd fall while the clock is high. tia_wake is read at the sign
+decision, 62.5 ns after hold falls, instead of 200 ns. .ci/run refuses
+an Icarus, yosys or ngspice that cannot run the benches, since Debian's
+builds lack read_slang and Icarus 13. A printed figure is refused when
+it is nan or inf (its guard could never fire before). The power-down
+figure is still averaged 1.0 to 1.5 us after pd rises, which reads above
+the settled current; that stands in the pending list.

@@ -110,7 +110,7 @@ proc record::setting {settings name} {
 
 # Figures are printed as "name = value", the form the sign-off reads
 proc record::figure {name value {format %.6g}} {
-    if {![string is double -strict $value] || $value ne $value} {
+    if {![record::finite $value]} {
         error "figure $name: '$value' is not a number"
     }
     puts [format "%s = $format" $name $value]

@@ -24,6 +24,16 @@ set kinds {
             vcm_loop   bias
         }
     }
+    duty {
+        title   "pickup_mixer LO duty crossings"
+        what    "The LO window bench was run with each LO phase at 48% and 52% duty"
+        where   "at the specification's corners, as in"
+        corners {typical slow_cold fast_hot}
+        at      {duty=0.48 duty=0.52}
+        benches {
+            lo_window {lo_rail, lo_chain, mixer_core}
+        }
+    }
     ramp {
         title   "pickup_mixer supply ramp with pd low"
         what    "The gate-level supply-ramp record was run"
@@ -35,21 +45,26 @@ set kinds {
     }
 }
 
-proc run_bench {bench corners} {
+proc run_bench {bench corners at} {
     global config
     set command [list signoff sim $config $bench --corner [join $corners ,] --samples 0]
+    if {[llength $at]} {
+        lappend command --at [join $at ,]
+    }
     set status [catch {exec -ignorestderr {*}$command 2>@1} output]
     return [list $status $output]
 }
 
-# Figures and row verdicts of one corner, read from what signoff sim printed
-proc corner_lines {output bench corner} {
+# Figures and row verdicts of one case (a corner, or a corner and a
+# setting), read from what signoff sim printed
+proc case_lines {output bench case} {
     set figures ""
     set rows {}
+    set quoted [string map {. \\. ( \\( ) \\)} $case]
     foreach line [split $output "\n"] {
-        if {[regexp "^$bench $corner\[ :\]" $line]} {
-            set figures [string trim [lindex [split $line :] end]]
-        } elseif {[regexp {^row (\S+), (.*) at (\S+)} $line -> row verdict where] && $where eq $corner} {
+        if {[regexp "^$bench $quoted: (.*)$" $line -> found]} {
+            set figures $found
+        } elseif {[regexp "^row (\\S+), (.*) at ${quoted}(;|\$)" $line -> row verdict]} {
             lappend rows "$row $verdict"
         }
     }
@@ -62,7 +77,18 @@ if {![dict exists $kinds $kind] || $output_path eq ""} {
     exit 2
 }
 set chosen [lrange $::argv 2 end]
+set at {}
 dict with kinds $kind {}
+set cases {}
+foreach corner $corners {
+    if {[llength $at]} {
+        foreach setting $at {
+            lappend cases "$corner $setting"
+        }
+    } else {
+        lappend cases $corner
+    }
+}
 
 set commit [string trim [exec git rev-parse --short HEAD]]
 set dirty [expr {[string trim [exec git status --porcelain -- xschem spice benches meas]] ne "" ? " with uncommitted changes" : ""}]
@@ -87,17 +113,17 @@ foreach {bench blocks} $benches {
         continue
     }
     puts "$kind: $bench"
-    lassign [run_bench $bench $corners] status output
+    lassign [run_bench $bench $corners $at] status output
     lappend text "$bench ($blocks)"
     lappend text [string repeat - [string length "$bench ($blocks)"]]
     lappend text ""
-    foreach corner $corners {
-        lassign [corner_lines $output $bench $corner] figures rows
+    foreach case $cases {
+        lassign [case_lines $output $bench $case] figures rows
         if {$figures eq ""} {
             incr failures
             set figures "no figures: the run failed"
         }
-        lappend text "- $corner: $figures"
+        lappend text "- $case: $figures"
         foreach row $rows {
             lappend text "  row $row"
         }

@@ -8,14 +8,15 @@
 * clock edge without it.
 
 * ------------------------------------------------------------------
-* Four 50% LO phases a quarter period apart, from time start
+* Four LO phases a quarter period apart, from time start, 50% duty unless
+* a crossing sets another
 * ------------------------------------------------------------------
 .subckt lo_drive lo_0 lo_90 lo_180 lo_270 vdd vss
-+ params: flo=433.92e6 start=0 edge=50p
-vp0   s0   vss pulse(0 {vdd} {start}                 {edge} {edge} {0.5/flo-edge} {1/flo})
-vp90  s90  vss pulse(0 {vdd} {start + 0.25/flo}      {edge} {edge} {0.5/flo-edge} {1/flo})
-vp180 s180 vss pulse(0 {vdd} {start + 0.50/flo}      {edge} {edge} {0.5/flo-edge} {1/flo})
-vp270 s270 vss pulse(0 {vdd} {start + 0.75/flo}      {edge} {edge} {0.5/flo-edge} {1/flo})
++ params: flo=433.92e6 start=0 edge=50p duty=0.5
+vp0   s0   vss pulse(0 {vdd} {start}                 {edge} {edge} {duty/flo-edge} {1/flo})
+vp90  s90  vss pulse(0 {vdd} {start + 0.25/flo}      {edge} {edge} {duty/flo-edge} {1/flo})
+vp180 s180 vss pulse(0 {vdd} {start + 0.50/flo}      {edge} {edge} {duty/flo-edge} {1/flo})
+vp270 s270 vss pulse(0 {vdd} {start + 0.75/flo}      {edge} {edge} {duty/flo-edge} {1/flo})
 r0    s0   p0   100
 r90   s90  p90  100
 r180  s180 p180 100

@@ -59,6 +59,10 @@ test record-nan "a record holding nan fails with its line" -setup {
     record::load $path
 } -returnCodes error -match glob -result "*line 3: 'nan' is not a number*"
 
+test figure-nan "a figure of nan or inf is not printed" -body {
+    list [catch {record::figure gain_db NaN} first] [catch {record::figure gain_db -Inf} second] $first
+} -result {1 1 {figure gain_db: 'NaN' is not a number}}
+
 test settings-inf "a setting of inf fails" -setup {
     set path [makeFile "supply inf\n" infinite.txt]
 } -body {
