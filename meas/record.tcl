@@ -150,8 +150,8 @@ proc signal::value_at {times values at} {
     return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
 }
 
-# Trapezoidal integral of weight(t) * v(t) over [start, stop]
-proc signal::integrate {times values start stop {weight ""}} {
+# Points of a record over [start, stop], with the ends interpolated
+proc signal::window {times values start stop} {
     if {$stop <= $start} {
         error "signal: empty window $start to $stop"
     }
@@ -162,14 +162,15 @@ proc signal::integrate {times values start stop {weight ""}} {
         }
     }
     lappend points [list $stop [signal::value_at $times $values $stop]]
+    return $points
+}
 
+# Trapezoidal integral of v(t) over [start, stop]
+proc signal::integrate {times values start stop} {
     set sum 0.0
     set previous ""
-    foreach point $points {
+    foreach point [signal::window $times $values $start $stop] {
         lassign $point t v
-        if {$weight ne ""} {
-            set v [expr {$v * [{*}$weight $t]}]
-        }
         if {$previous ne ""} {
             lassign $previous tp vp
             set sum [expr {$sum + 0.5 * ($v + $vp) * ($t - $tp)}]
@@ -183,42 +184,12 @@ proc signal::mean {times values start stop} {
     return [expr {[signal::integrate $times $values $start $stop] / ($stop - $start)}]
 }
 
-proc signal::cosine {frequency t} {
-    return [expr {cos(2.0 * acos(-1) * $frequency * $t)}]
-}
-
-proc signal::sine {frequency t} {
-    return [expr {sin(2.0 * acos(-1) * $frequency * $t)}]
-}
-
-# Amplitude and phase (degrees) of the component A cos(2 pi f t + phase)
-# over [start, stop], which should hold whole periods of f
-proc signal::tone {times values frequency start stop} {
-    set span [expr {$stop - $start}]
-    set in_phase [signal::integrate $times $values $start $stop [list signal::cosine $frequency]]
-    set quadrature [signal::integrate $times $values $start $stop [list signal::sine $frequency]]
-    set a [expr {2.0 * $in_phase / $span}]
-    set b [expr {2.0 * $quadrature / $span}]
-    set amplitude [expr {hypot($a, $b)}]
-    set phase [expr {atan2(-$b, $a) * 180.0 / acos(-1)}]
-    return [list $amplitude $phase]
-}
-
 # Least-squares fit of mean + ramp * (t - centre) / span
 # + amplitude * cos(2 pi f t + phase) over [start, stop], with the rms
 # residual. Each point is weighted by the time it stands for, because the
 # simulator crowds its points round the LO edges.
 proc signal::fit {times values frequency start stop} {
-    if {$stop <= $start} {
-        error "fit: empty window $start to $stop"
-    }
-    set points [list [list $start [signal::value_at $times $values $start]]]
-    foreach t $times v $values {
-        if {$t > $start && $t < $stop} {
-            lappend points [list $t $v]
-        }
-    }
-    lappend points [list $stop [signal::value_at $times $values $stop]]
+    set points [signal::window $times $values $start $stop]
     set count [llength $points]
     if {$count < 8} {
         error "fit: only $count points from $start to $stop"

@@ -75,18 +75,6 @@ test settings-garbled "a settings line without a number fails" -setup {
     record::settings $path
 } -returnCodes error -match glob -result "*line 2 is not a name and a number*"
 
-test tone-known "amplitude and phase of a sampled cosine" -body {
-    set times {}
-    set values {}
-    for {set n 0} {$n <= 2000} {incr n} {
-        set t [expr {$n * 1e-9}]
-        lappend times $t
-        lappend values [expr {0.25 * cos(2 * acos(-1) * 2e6 * $t - 0.5) + 0.1}]
-    }
-    lassign [signal::tone $times $values 2e6 0 1e-6] amplitude phase
-    list [format %.4f $amplitude] [format %.2f $phase]
-} -result {0.2500 -28.65}
-
 test fit-known "tone, mean and ramp on a grid crowded at one end, with a third harmonic left over" -body {
     set times {}
     set values {}

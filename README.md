@@ -31,7 +31,7 @@ The blocks are listed below.
 |---|---|---|
 | lo_rail | xschem | hvt header and decap: the LO path's supply vlo, off in power-down |
 | lo_chain | xschem | LO input buffer, held by its first gate in power-down |
-| mixer_core | xschem | 8 series-pair switches and the 4 final LO drivers with park |
+| mixer_core | xschem, Magic | 8 series-pair switches and the 4 final LO drivers with park, drawn by layout/mixer_core.tcl |
 | tia | xschem | two-stage inverter-based TIA, Rf 2.2 kohm, Cf 4.45 pF, hold switches, CM loop |
 | trim_dac | xschem | signed 5-bit current DAC, half LSB added after the search |
 | comparator | xschem | StrongARM latch and SR latch |
@@ -76,8 +76,8 @@ Two commands do all the set-up on a fresh machine with the tools below on
 PATH and the sky130A PDK under PDK_ROOT (default /opt/pdk):
 
 ```
-make signoff    # builds the netlists and sequencer views, then signs off each configuration
-make test       # measurement and logic tests, then make signoff
+make signoff    # builds the netlists, the sequencer views and the core's layout, then signs off each configuration
+make test       # measurement and logic tests beside make signoff
 ```
 
 .ci/run installs what is missing from Debian's packages, then runs
@@ -85,19 +85,28 @@ make test       # measurement and logic tests, then make signoff
 
 The project needs `signoff`, the project's sign-off tool, which runs every
 bench at the corners of signoff/pickup_mixer.limits.toml and holds each
-figure to its row. Only a last line SIGNOFF PASS is signed off. A last line
+figure to its row, and checks the drawn core (DRC in KLayout and Magic,
+LVS, extraction and its gain) in signoff/mixer_core.toml. Every bench of
+signoff/pickup_mixer.toml simulates the extracted core and the other
+blocks as schematics. Only a last line SIGNOFF PASS is signed off. A last line
 SIGNOFF OPEN means that every failing item stands in signoff/pending, each
 with its reason; the macro is not signed off while any does.
 
 Other tools: ngspice 45 with XSPICE d_cosim and its Icarus bridge
-(ivlng), Icarus Verilog 13, yosys with read_slang, xschem 3.4, and tclsh
-8.6 with tcltest.
+(ivlng), Icarus Verilog 13, yosys with read_slang, xschem 3.4, Magic 8.3,
+Netgen, KLayout, and tclsh 8.6 with tcltest.
 
 One bench runs at one corner while working, for example:
 
 ```
-make all && signoff sim signoff/pickup_mixer.toml gain --corner typical
+make all layout && signoff sim signoff/pickup_mixer.toml gain --corner typical
 ```
+
+Records too long for CI are make targets that keep every figure, failures
+too, in doc/: `make crossings` runs each block's shortest bench at the
+crossings of the specification's ranges and at 48% and 52% LO duty
+(doc/crossings.rst, doc/duty.rst), and `make records` runs the gate-level
+supply ramp with pd held low (doc/vdd_ramp.rst).
 
 ## 4 Files
 
@@ -108,9 +117,11 @@ The tree is laid out as follows.
 | xschem/ | leaf cell schematics and symbols |
 | spice/ | top level and the cosim view of the sequencer |
 | rtl/ | sequencer RTL |
-| scripts/ | synthesis and SPICE conversion of the sequencer (generators), bench minutes |
+| scripts/ | synthesis and SPICE conversion of the sequencer (generators), bench minutes, records, layout picture |
+| layout/ | Magic Tcl script of the drawn core |
+| records/ | configuration and decks of the records kept in doc/ |
 | benches/ | ngspice testbenches, with shared drivers and the tied sequencer view in common/ |
 | meas/ | Tcl measurements run after each bench |
-| tests/ | tcltest suites (meas/), Icarus tests (rtl/), records and their generating decks (cases/) |
+| tests/ | tcltest suites (meas/), Icarus tests (rtl/), records and their generating decks (cases/), planted faults (faults/) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | datasheet, design review and notes on design failures |
