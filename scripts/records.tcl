@@ -29,7 +29,7 @@ set kinds {
         what    "The LO window bench was run with each LO phase at 48% and 52% duty"
         where   "at the specification's corners, as in"
         corners {typical slow_cold fast_hot}
-        at      {duty=0.48 duty=0.52}
+        at      {duty {0.48 0.52}}
         benches {
             lo_window {lo_rail, lo_chain, mixer_core}
         }
@@ -49,7 +49,8 @@ proc run_bench {bench corners at} {
     global config
     set command [list signoff sim $config $bench --corner [join $corners ,] --samples 0]
     if {[llength $at]} {
-        lappend command --at [join $at ,]
+        lassign $at name values
+        lappend command --at $name=[join $values ,]
     }
     set status [catch {exec -ignorestderr {*}$command 2>@1} output]
     return [list $status $output]
@@ -82,8 +83,9 @@ dict with kinds $kind {}
 set cases {}
 foreach corner $corners {
     if {[llength $at]} {
-        foreach setting $at {
-            lappend cases "$corner $setting"
+        lassign $at name values
+        foreach value $values {
+            lappend cases "$corner $name=$value"
         }
     } else {
         lappend cases $corner

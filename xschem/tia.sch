@@ -329,11 +329,11 @@ C {devices/lab_pin.sym} 4920 710 0 0 {name=l193 sig_type=std_logic lab=ctailr}
 C {devices/lab_pin.sym} 4880 680 0 0 {name=l194 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 4920 680 0 0 {name=l195 sig_type=std_logic lab=vdd}
 T {opens the tail in power-down (leakage at 105 C)} 4960 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4900 840 0 0 {name=RDEG W=1 L=5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4900 840 0 0 {name=RDEG W=1 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4900 810 0 0 {name=l196 sig_type=std_logic lab=ctaila}
 C {devices/lab_pin.sym} 4900 870 0 0 {name=l197 sig_type=std_logic lab=ctailr}
 C {devices/lab_pin.sym} 4880 840 0 0 {name=l198 sig_type=std_logic lab=vss}
-T {2 kohm degeneration halves the OTA gm for CM loop margin} 4960 830 0 0 0.2 0.2 {}
+T {2.7 kohm degeneration: CM loop margin 48 deg at ss, -40 C with low passives, where 2 kohm left 44.5} 4960 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4900 1000 0 0 {name=MA W=40 L=0.5 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4920 970 0 0 {name=l199 sig_type=std_logic lab=ctaila}
 C {devices/lab_pin.sym} 4920 1030 0 0 {name=l200 sig_type=std_logic lab=ncm}
