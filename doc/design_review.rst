@@ -166,7 +166,9 @@ and the measurements. Each row names the run that covers it.
        and fast_hot, against 15.30 dB for the first stage at typical
        (signoff sim noise, circuits of commits c52e42e and 7a61673).
        tia_loop, cm_loop, vcm_loop, gain and trim met at every corner on
-       the new stage.
+       the new stage. function_ready_settled regressed in the CI run of
+       commit c6f1aa2 and stands in the pending list (note "Output error
+       at ready after the circuit changes").
    * - D2
      - offset_trimmed passed with no trim at all: the untrimmed spread of
        the mismatch samples was already under the limit, so a dead DAC
@@ -215,7 +217,10 @@ and the measurements. Each row names the run that covers it.
        mismatch draws at typical.
      - Row iq_phase_mismatch, at most 2 deg: 0.024, 0.221 and 0.111 deg,
        against 0.012 deg with no mismatch (signoff sim gain_mismatch
-       --samples 3, circuit of commit 2069125).
+       --samples 3, circuit of commit 2069125, schematic core). With the
+       extracted core and the new TIA stage the CI run of commit c6f1aa2
+       read 0.17, 0.22 and 2.49 deg, and the row stands in the pending
+       list (note "I/Q phase error of the extracted core").
    * - D6
      - The noise bench held only the I+ pair on, so the other input
        floated and most of the output noise was vcm and common-mode loop
@@ -290,8 +295,11 @@ and the measurements. Each row names the run that covers it.
        failed run too.
      - Minutes a run at typical, before and after: function 34.3 and
        23.6, trim_lo 8.8 and 4.0, powerdown 27.0 and 11.3 (single runs
-       on a loaded machine, circuit of commit 2069125). CI prints the
-       minutes of each bench.
+       on a loaded machine, circuit of commit 2069125). The clean-clone
+       CI run of commit c6f1aa2, with the drawn core and the new rows,
+       took 63 minutes, over the 45-minute aim: the sign-off queues the
+       function bench's corner runs (32 minutes the longest) behind the
+       trim and trim_lo runs. CI prints the minutes of each bench.
 
 The lesser remarks of the same reading were handled as follows. The
 trim DAC's current sources are one device a unit, so each unit draws its

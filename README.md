@@ -41,34 +41,48 @@ The blocks are listed below.
 
 ## 2 Results
 
-All figures are from the schematics with estimated wire loads; no block
-is drawn yet. Each figure names the run that made it.
+mixer_core is drawn and extracted; every other block is a schematic with
+estimated wire loads. Every bench of the macro simulates the extracted
+core, and the core's own configuration checks its DRC, LVS and gain.
+Each figure names the run that made it.
 
-The figures below come from the whole `signoff run` in CI on commit
-257834c (2026-12-23, `.ci/run` on a clean clone with an empty HOME; it
-ended SIGNOFF OPEN, exit 0), read from its report and post logs, unless
-a row names another run. The noise stretch row is unmet; the offset
-with the LO running is reported with no limit.
+The figures below come from the whole `.ci/run` on a clean clone of commit
+c6f1aa2 with an empty HOME (2026-12-24, 63 minutes), read from its report
+and post logs, unless a row names another run. mixer_core ended SIGNOFF
+PASS. pickup_mixer ended SIGNOFF FAIL on two rows that regressed with the
+new TIA stage, the skewed LO drivers and the extracted core; both now stand
+in signoff/pending with their reasons, so a run of this tree ends SIGNOFF
+OPEN.
 
-| Row | typical | slow_cold | fast_hot | Limit | Run |
+| Row | typical | slow_cold | fast_hot | Limit | Source |
 |---|---|---|---|---|---|
-| conv_gain (gain bench) | 19.94 dB | 20.81 dB | 18.80 dB | at least 16 dB | CI run of commit 257834c |
-| iq_phase | 0.24 deg | 0.26 deg | 0.002 deg | at most 2 deg | CI run of commit 257834c |
-| function (woken, trimmed, receiving) | 20.03 dB | 20.84 dB | 18.80 dB | at least 16 dB | CI run of commit 257834c |
-| active_power | 10.60 mW | 7.17 mW | 14.63 mW | at most 20 mW, at typical | CI run of commit 257834c |
-| function_hold_offset | 0.99 mV (samples up to 2.17 mV) | 1.06 mV | 0.91 mV | at most 8 mV | CI run of commit 257834c |
-| function_ready_settled | 5.41 mV (samples up to 6.01 mV) | 4.98 mV | 7.89 mV | at most 10 mV | CI run of commit 257834c |
-| wakeup (trim bench, every sample) | 2.1505 us | 2.1505 us | 2.1505 us | at most 3 us | CI run of commit 257834c |
-| pd_current | 0.021 uA | 0.005 uA | 4.23 uA | at most 5 uA | CI run of commit 257834c |
-| offset_trimmed (20 samples a corner) | 2.65 mV | 2.23 mV | 3.11 mV | at most 8 mV | CI run of commit 257834c; see the note "The trim runs to full scale at slow_cold" |
-| comparator_offset (sigma of 30 samples) | 0.93 mV | 0.94 mV | 0.93 mV | at most 1.5 mV | signoff sim comparator, three corners, on the circuit of commit 257834c (CI runs typical only: 0.93 mV) |
-| tia_loop phase margin | 76.7 deg | 70.8 deg | 74.9 deg | at least 45 deg | CI run of commit 257834c |
-| cm_loop phase margin | 66.7 deg | 61.8 deg | 63.2 deg | at least 45 deg | CI run of commit 257834c |
-| tia_wake (output common mode 200 ns after hold falls) | 0.003 mV | 0.086 mV | 0.000 mV | at most 10 mV | CI run of commit 257834c |
-| vcm_loop phase margin | 70.1 deg | 85.1 deg | 56.0 deg | at least 45 deg | CI run of commit 257834c |
-| bias start-up to 2% | 127 ns | 267 ns | 85 ns | at most 1000 ns | CI run of commit 257834c |
-| trim_lo offset (stretch, reported) | up to 19.2 mV over 10 samples | | | no limit | CI run of commit 257834c |
-| nf_dsb (estimate) | 13.7 dB | 14.2 dB | 13.0 dB | stretch 12 dB, unmet | CI run of commit 257834c |
+| conv_gain (gain bench) | 18.73 dB | 19.36 dB | 17.88 dB | at least 16 dB | extracted core |
+| conv_gain_extracted (core_gain bench) | 18.95 dB | 19.14 dB | 18.36 dB | at least 16 dB | extracted core |
+| function (woken, trimmed, receiving) | 19.03 dB | 19.61 dB | 18.04 dB | at least 16 dB | extracted core |
+| active_power | 11.97 mW | 8.39 mW | 16.09 mW | at most 20 mW, at typical | extracted core |
+| function_ready_settled | 14.26 mV | 11.39 mV | 19.64 mV | at most 10 mV, unmet, pending | extracted core |
+| function_hold_offset (2 samples) | up to 2.38 mV | | | at most 8 mV | extracted core |
+| wakeup (every trim sample) | 2.1505 us | 2.1505 us | 2.1505 us | at most 3 us | extracted core |
+| pd_current | 0.42 uA | | 4.92 uA | at most 5 uA | extracted core |
+| offset_trimmed (20 samples a corner) | up to 3.05 mV over the three corners | | | at most 8 mV | extracted core |
+| trim_injected (+-20, +-45, +-60 mV) | up to 1.03 mV over the three corners | | | at most 8 mV | extracted core |
+| comparator_offset (sigma of 30 samples) | 0.93 mV | | | at most 1.5 mV | schematic |
+| comparator_decision (1 mV) | 4.57 ns | 8.08 ns | 3.34 ns | at most 20 ns | schematic |
+| lo_window | 21.0 to 22.4% over the three corners | | | at most 25% | extracted core |
+| lo_overlap | -89.5 to -57.6 ps over the three corners | | | at most 0 ps | extracted core |
+| tia_loop phase margin | 62.4 to 69.9 deg over the three corners | | | at least 45 deg | schematic |
+| cm_loop phase margin | 66.0 deg | 60.9 deg | 62.1 deg | at least 45 deg | schematic |
+| vcm_loop phase margin | 57.4 to 85.3 deg over the three corners | | | at least 45 deg | schematic |
+| bias start-up to 2% | 85 to 267 ns over the three corners | | | at most 1000 ns | schematic |
+| iq_phase_mismatch (3 samples) | 0.17, 0.22, 2.49 deg | | | at most 2 deg, unmet, pending | extracted core |
+| iq_phase (stretch) | 1.03 deg | 0.03 deg | 0.25 deg | at most 2 deg | extracted core |
+| nf_dsb (stretch, estimate from .noise) | 7.1 dB | 5.8 dB | 8.5 dB | at most 12 dB | schematic |
+| offset_lo_running (reported) | 30.7 to 45.3 mV over 10 samples | | | no limit | extracted core |
+| core_area (reported) | 3203 um2 | | | no limit | layout |
+
+Where a row reads "over the three corners", the report gives the worst
+case and the range. The crossings of the specification's ranges are kept in
+doc/crossings.rst and doc/duty.rst.
 
 ## 3 Set-up and use
 
