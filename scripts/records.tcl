@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------
 # records.tcl   crossings and long records kept in doc/
 # ------------------------------------------------------------------
-# usage: tclsh scripts/records.tcl crossings|ramp OUTPUT [BENCH ...]
+# usage: tclsh scripts/records.tcl crossings|duty|ramp OUTPUT [BENCH ...]
 # from the project root
 
 set config records/records.toml
@@ -74,7 +74,7 @@ proc case_lines {output bench case} {
 
 lassign $::argv kind output_path
 if {![dict exists $kinds $kind] || $output_path eq ""} {
-    puts stderr "usage: tclsh scripts/records.tcl crossings|ramp OUTPUT \[BENCH ...\]"
+    puts stderr "usage: tclsh scripts/records.tcl crossings|duty|ramp OUTPUT \[BENCH ...\]"
     exit 2
 }
 set chosen [lrange $::argv 2 end]
