@@ -10,11 +10,12 @@ CELLS    := lo_rail lo_chain mixer_core tia trim_dac comparator bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+SIGNOFFS := $(CONFIGS:signoff/%.toml=signoff-%)
 
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUTS  := build/layout/mixer_core.gds
 
-.PHONY: all netlist logic layout test test-meas test-rtl signoff minutes crossings records clean
+.PHONY: all netlist logic layout test test-meas test-rtl signoff $(SIGNOFFS) minutes crossings records clean
 
 all: netlist logic
 
@@ -60,16 +61,25 @@ test-meas:
 	tclsh tests/run_meas.tcl
 
 # Only a last line SIGNOFF PASS is signed off; OPEN leaves pending rows.
-# The bench minutes are printed after a failed run too, and the target
-# still fails.
+# The configurations run side by side, so the cores left idle by the
+# drawn core's short run go to the channel's benches. Each one runs to
+# its end even when another fails, the bench minutes are printed after a
+# failed run too, and the target then fails.
 signoff: all layout
+	@rm -rf build/status
+	@mkdir -p build/status
+	@$(MAKE) --no-print-directory -j --output-sync=target $(SIGNOFFS)
 	@status=0; \
-	for config in $(CONFIGS); do \
-	    echo "signoff run $$config"; \
-	    signoff run $$config || status=1; \
-	done; \
 	tclsh scripts/bench_minutes.tcl build/signoff || status=1; \
+	for config in $(SIGNOFFS:signoff-%=%); do \
+	    test "$$(cat build/status/$$config 2>/dev/null)" = 0 || { echo "signoff: $$config did not pass"; status=1; }; \
+	done; \
 	exit $$status
+
+# the exit status is kept for the target above, which reads it
+signoff-%:
+	@echo "signoff run signoff/$*.toml"
+	@signoff run signoff/$*.toml; echo $$? >build/status/$*
 
 # ------------------------------------------------------------------
 # Records kept in doc/, outside CI

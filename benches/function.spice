@@ -2,55 +2,20 @@
 * ------------------------------------------------------------------
 * function.spice   wake-up, trim and reception with LO and tone live
 * ------------------------------------------------------------------
-.include ../spice/pickup_mixer.spice
-.include ../spice/sequencer_cosim.spice
-.include common/drivers.spice
+.include common/function_body.spice
 
-* reltol relaxed from 1e-3 halves the run time with the LO running; the
-* gain bench at typical moved by 0.02 dB. KLU in place of Sparse takes a
-* fifth off the gain bench's CPU time and moved its I and Q gains by
-* 0.04 dB at most.
-.options reltol=3e-3 klu
-
-.param flo=433.92e6 fif=2e6 aoc=10m fclk=16e6
-.param pd_fall=100n stop=3.1u window={1/fif}
-.csparam fif={fif} aoc={aoc} fclk={fclk} pd_fall={pd_fall} stop={stop} window={window}
-
-* ------------------------------------------------------------------
-* Supplies and pins
-* ------------------------------------------------------------------
-* The bench drivers have a supply of their own, so i(vdd) is the macro's.
-vdd  vdd  0 {vdd}
-vdrv vdrv 0 {vdd}
-xclk clk vdrv 0 clk_drive fclk={fclk}
-xpd  pd  vdrv 0 pd_drive fall={pd_fall}
-xlo  lo_0 lo_90 lo_180 lo_270 vdrv 0 lo_drive flo={flo}
-
-* LO and tone run from the start, as in use
-vrf rf_src 0 sin(0 {aoc} {flo + fif})
-rs  rf_src rf_in 50
-
-* ------------------------------------------------------------------
-* Macro and loads
-* ------------------------------------------------------------------
-xdut vdd 0 rf_in lo_0 lo_90 lo_180 lo_270 clk pd
-+ if_ip if_in if_qp if_qn ready pickup_mixer
-cip if_ip 0 1p
-cin if_in 0 1p
-cqp if_qp 0 1p
-cqn if_qn 0 1p
-cready ready 0 10f
-
-* The coupling cap starts empty, as after power-up
-.ic v(xdut.rf)=0
-
-* only what the measurement reads is kept in memory: all nodes took
-* about 4 GB a run
-.save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.lo_en) v(ready) v(vdd) i(vdd)
+* pd falls at 20 ns and the reception window starts 230 ns after ready,
+* which rises 2.17 us after pd falls. With pd at 100 ns and the window
+* 350 ns after ready, the run was 6% longer.
+.param stop=2.9u window={1/fif}
+.csparam flo={flo} fif={fif} aoc={aoc} fclk={fclk} pd_fall={pd_fall} stop={stop} window={window}
 
 .control
-* the output step sets the record grid, the limit step the accuracy
-tran 50p $&stop 0 50p
+* The output step sets the record grid. The LO pulse corners are
+* breakpoints that keep the steps short, so a 200 ps limit in place of
+* 50 ps took 9% off the first 400 ns at typical (245 against 268 s)
+* and moved the gain by 0.01 dB over the whole run.
+tran 50p $&stop 0 200p
 let out_i = v(if_ip) - v(if_in)
 let out_q = v(if_qp) - v(if_qn)
 let lo_en = v(xdut.lo_en)
@@ -62,8 +27,8 @@ meas tran macro_current avg i(vdd) from=$&window_start to=$&stop
 let supply = v(vdd)[0]
 let active_power = -macro_current * supply
 
-
 echo "if_frequency $&fif" > function_stimulus.txt
+echo "lo_frequency $&flo" >> function_stimulus.txt
 echo "source_amplitude $&aoc" >> function_stimulus.txt
 echo "clock_frequency $&fclk" >> function_stimulus.txt
 echo "pd_fall $&pd_fall" >> function_stimulus.txt

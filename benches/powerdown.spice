@@ -14,7 +14,7 @@
 
 .param flo=433.92e6 fclk=16e6 pd_fall=100n pd_rise=2.5u
 .param start={pd_rise + 1u} periods=216 stop={start + periods/flo}
-.csparam pd_rise={pd_rise} start={start} stop={stop}
+.csparam fclk={fclk} pd_rise={pd_rise} start={start} stop={stop}
 
 * ------------------------------------------------------------------
 * Supplies and pins
@@ -60,6 +60,7 @@ echo "window_start $&start" >> powerdown_stimulus.txt
 echo "window_stop $&stop" >> powerdown_stimulus.txt
 echo "supply $&supply" >> powerdown_stimulus.txt
 echo "supply_current $&powerdown_current" >> powerdown_stimulus.txt
+echo "clock_frequency $&fclk" >> powerdown_stimulus.txt
 
 linearize pd ready
 set wr_vecnames

@@ -51,6 +51,20 @@ the final LO drivers run from their own rail, vlo, which an hvt header
 cuts off in power-down; their wide PMOS would otherwise leak most of the
 power-down current at the fast corner.
 
+After pd rises the supply current falls over several microseconds, as
+the gates of the TIA's NMOS input pair lose the charge of their 5 pF
+coupling capacitors. The table below gives the current at fast_hot
+(1.89 V, 105 C), where it is highest, from a scratch copy of the
+powerdown bench of the CI run of commit 60173e6.
+
+=============================== ==========
+After pd rises                  Current
+=============================== ==========
+1.0 to 1.5 us (pd_current row)   4.94 uA
+6.0 to 6.5 us, LO running        4.41 uA
+settled, extrapolated            about 4.3 uA
+=============================== ==========
+
 4 Wake-up procedure
 ===================
 

@@ -311,5 +311,8 @@ decision, 62.5 ns after hold falls, instead of 200 ns. .ci/run refuses
 an Icarus, yosys or ngspice that cannot run the benches, since Debian's
 builds lack read_slang and Icarus 13. A printed figure is refused when
 it is nan or inf (its guard could never fire before). The power-down
-figure is still averaged 1.0 to 1.5 us after pd rises, which reads above
-the settled current; that stands in the pending list.
+figure is still averaged 1.0 to 1.5 us after pd rises. There the current
+still decays, with a time constant of about 3 us towards about 4.3 uA at
+fast_hot, so the figure (4.92 uA in the CI run of commit c6f1aa2) is an
+upper bound of the settled current (note "Power-down current after pd
+rises").

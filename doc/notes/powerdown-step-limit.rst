@@ -32,3 +32,18 @@ the supply.
 
 The bench keeps the 100 ps limit. The trim_lo bench, whose sequencer is
 the RTL through d_cosim, keeps the 1 ns limit of the trim bench.
+
+4 A looser step with a tighter reltol
+=====================================
+
+The gate-level view kept trim_lo's 1 ns limit when the ramp record was
+mended by a tighter reltol, so the same was tried here: reltol 1e-3 with
+a 1 ns limit at slow_cold (scratch copy of the bench of the CI run of
+commit 60173e6). It ran 13 minutes against about 15, but ready rose
+1.08 us after pd fell, about 17 clock cycles where the sequence takes 35.
+The step counter had jumped, and the measurement did not see it, since
+it only asked that ready rose before pd. It now refuses a wake-up shorter
+than 33 clock cycles (the gate-level view wakes in 33.7 at typical, as
+the clock's phase at pd falling moves the count by up to one cycle),
+with a tcltest record that rises after 17.6 cycles. The bench keeps
+100 ps and reltol 3e-3.

@@ -70,6 +70,49 @@ test function-unsettled-q "the worse of I and Q at ready when Q is the worse" -b
     list [near [dict get $figures ready_error_i_mv] 0.0 0.1] [near [dict get $figures ready_error_mv] 2.87 0.1]
 } -result {1 1}
 
+test function-ripple "an LO ripple on a settled output is no error at ready" -body {
+    set figures [function::measure $cases/ripple.txt $cases/stimulus_ripple.txt]
+    list [near [dict get $figures ready_error_mv] 0.0 0.1] [near [dict get $figures ripple_rms_mv] 19.04 0.2] \
+         [near [dict get $figures gain_i_db] 19.0 0.05]
+} -result {1 1 1}
+
+test function-ripple-free "a record with no ripple reads none" -body {
+    set figures [function::measure $cases/known.txt $cases/stimulus.txt]
+    near [dict get $figures ripple_rms_mv] 0.0 0.05
+} -result 1
+
+test function-no-lo "a stimulus without the LO frequency fails" -setup {
+    set stimulus [makeFile [regsub -line {^lo_frequency[^\n]*\n} [viewFile $cases/stimulus.txt] {}] no_lo.txt]
+} -body {
+    function::measure $cases/known.txt $stimulus
+} -returnCodes error -match glob -result "*lo_frequency*"
+
+test function-hold-bench "the hold bench's offsets, Q the worse" -body {
+    set figures [function::measure_hold $cases/known.txt $cases/stimulus_hold.txt]
+    list [near [dict get $figures hold_offset_i_mv] 4.0 0.01] [near [dict get $figures hold_offset_q_mv] -6.0 0.01] \
+         [near [dict get $figures hold_offset_mv] 6.0 0.01]
+} -result {1 1 1}
+
+test function-hold-bench-i "the hold bench's offsets, I the worse" -body {
+    set figures [function::measure_hold $cases/unsettled.txt $cases/stimulus_hold.txt]
+    near [dict get $figures hold_offset_mv] 7.0 0.01
+} -result 1
+
+test function-hold-short "a hold record that ends before the LO is released fails" -setup {
+    set copy [makeFile {} short_hold.txt]
+    set handle [open $copy w]
+    foreach line [split [string trim [viewFile $cases/known.txt]] "\n"] {
+        set time [lindex [regexp -all -inline {\S+} $line] 0]
+        if {[string is double -strict $time] && $time > 2.1e-6} {
+            break
+        }
+        puts $handle $line
+    }
+    close $handle
+} -body {
+    function::measure_hold $copy $cases/stimulus_hold.txt
+} -returnCodes error -match glob -result "*never crosses*"
+
 test function-early-window "a window starting too soon after ready fails" -setup {
     set stimulus [makeFile [string map {3.1e-6 2.4e-6} [viewFile $cases/stimulus.txt]] early.txt]
 } -body {

@@ -22,6 +22,10 @@ test powerdown-late "ready after pd rose fails" -body {
     powerdown::measure $cases/late.txt $cases/stimulus.txt
 } -returnCodes error -match glob -result "*after pd rose*"
 
+test powerdown-early "a wake-up shorter than the sequence fails" -body {
+    powerdown::measure $cases/early.txt $cases/stimulus.txt
+} -returnCodes error -match glob -result "*17.6 clock cycles*"
+
 test powerdown-no-current "a stimulus file without the current fails" -setup {
     set stimulus [makeFile "pd_rise 2.6e-6\nsupply 1.8" partial.txt]
 } -body {
