@@ -13,7 +13,10 @@
 .options reltol=3e-3 klu
 
 .param flo=433.92e6 fclk=16e6 pd_fall=100n pd_rise=2.5u
-.param start={pd_rise + 1u} periods=216 stop={start + periods/flo}
+* 43 LO periods centred where the 216 from 1.0 us were: the current
+* still falls there (note on the power-down current after pd rises), and
+* each LO period costs as much as 3 ns of the rest
+.param start={pd_rise + 1.2u} periods=43 stop={start + periods/flo}
 .csparam fclk={fclk} pd_rise={pd_rise} start={start} stop={stop}
 
 * ------------------------------------------------------------------
@@ -52,7 +55,7 @@ cready ready 0 10f
 * wake-up. At slow_cold, with 250 ps or 1 ns, ready never rose.
 tran 0.5n $&stop 0 100p
 
-* whole LO periods from 1.0 us after pd rises, at full resolution
+* whole LO periods from 1.2 us after pd rises, at full resolution
 meas tran powerdown_current avg i(vdd) from=$&start to=$&stop
 let supply = v(vdd)[0]
 echo "pd_rise $&pd_rise" > powerdown_stimulus.txt

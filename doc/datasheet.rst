@@ -54,16 +54,19 @@ power-down current at the fast corner.
 After pd rises the supply current falls over several microseconds, as
 the gates of the TIA's NMOS input pair lose the charge of their 5 pF
 coupling capacitors. The table below gives the current at fast_hot
-(1.89 V, 105 C), where it is highest, from a scratch copy of the
-powerdown bench of the CI run of commit 60173e6.
+(1.89 V, 105 C), where it is highest. The first row is the powerdown
+bench (signoff sim powerdown --corner fast_hot, circuit of commit
+c00597e), the others a scratch copy of that bench as in the CI run of
+commit 60173e6 with the LO started 6 us after pd rose.
 
-=============================== ==========
-After pd rises                  Current
-=============================== ==========
-1.0 to 1.5 us (pd_current row)   4.94 uA
-6.0 to 6.5 us, LO running        4.41 uA
-settled, extrapolated            about 4.3 uA
-=============================== ==========
+=================================== ==========
+After pd rises                      Current
+=================================== ==========
+1.2 to 1.3 us, LO running (row)      4.92 uA
+1.0 to 1.5 us, LO off                4.94 uA
+6.0 to 6.5 us, LO running            4.41 uA
+settled, extrapolated                about 4.3 uA
+=================================== ==========
 
 4 Wake-up procedure
 ===================

@@ -9,7 +9,7 @@ Power-down current after pd rises
 1 What was seen
 ===============
 
-The powerdown bench averages the supply current over 216 LO periods from
+The powerdown bench averaged the supply current over 216 LO periods from
 1.0 us after pd rises, and the review noted that the current still falls
 there. A scratch copy of the bench of the CI run of commit 60173e6, at
 fast_hot, kept the LO off until 6 us after pd rose and averaged the
@@ -42,8 +42,10 @@ the bias is removed.
 3 Decision
 ==========
 
-The bench keeps its window. The figure reads about 0.6 uA above the
-settled current at fast_hot, so the row pd_current errs on the safe side,
-and a window at 5 time constants would cost about 15 us of 100 ps steps
-a run (the scratch run above took 42 minutes for 9 us). The datasheet
-gives both figures.
+The bench keeps the centre of its window and now averages 43 LO periods
+from 1.2 us in place of 216 from 1.0 us, which read 4.92 uA at fast_hot
+as before (signoff sim powerdown --corner fast_hot, circuit of commit
+c00597e). The figure reads about 0.6 uA above the settled current, so the
+row pd_current errs on the safe side, and a window at 5 time constants
+would cost about 15 us of 100 ps steps a run (the scratch run above took
+42 minutes for 9 us). The datasheet gives both figures.
