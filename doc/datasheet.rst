@@ -55,8 +55,8 @@ After pd rises the supply current falls over several microseconds, as
 the gates of the TIA's NMOS input pair lose the charge of their 5 pF
 coupling capacitors. The table below gives the current at fast_hot
 (1.89 V, 105 C), where it is highest. The first row is the powerdown
-bench (signoff sim powerdown --corner fast_hot, circuit of commit
-c00597e), the others a scratch copy of that bench as in the CI run of
+bench (signoff sim powerdown --corner fast_hot, bench of commit
+8a1b3d2), the others a scratch copy of that bench as in the CI run of
 commit 60173e6 with the LO started 6 us after pd rose.
 
 =================================== ==========

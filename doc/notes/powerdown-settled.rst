@@ -44,8 +44,8 @@ the bias is removed.
 
 The bench keeps the centre of its window and now averages 43 LO periods
 from 1.2 us in place of 216 from 1.0 us, which read 4.92 uA at fast_hot
-as before (signoff sim powerdown --corner fast_hot, circuit of commit
-c00597e). The figure reads about 0.6 uA above the settled current, so the
+as before (signoff sim powerdown --corner fast_hot, bench of commit
+8a1b3d2). The figure reads about 0.6 uA above the settled current, so the
 row pd_current errs on the safe side, and a window at 5 time constants
 would cost about 15 us of 100 ps steps a run (the scratch run above took
 42 minutes for 9 us). The datasheet gives both figures.
