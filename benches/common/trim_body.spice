@@ -33,6 +33,15 @@ cqp if_qp 0 1p
 cqn if_qn 0 1p
 cready ready 0 10f
 
+* Only what the measurement reads is kept. Saving every node took 116 s
+* of CPU time against 103 s, and every printed figure was unchanged
+* (typical sample 1 of signoff sim signoff/pickup_mixer.toml trim
+* --corner typical --samples 3, rerun with rusage).
+.save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(pd) v(ready) v(vdd)
++ v(xdut.cmp_clk) v(xdut.hold)
++ v(xdut.ti5) v(xdut.ti4) v(xdut.ti3) v(xdut.ti2) v(xdut.ti1) v(xdut.ti0)
++ v(xdut.tq5) v(xdut.tq4) v(xdut.tq3) v(xdut.tq2) v(xdut.tq1) v(xdut.tq0)
+
 .control
 tran 0.5n $&stop 0 1n
 let out_i = v(if_ip) - v(if_in)
