@@ -47,6 +47,11 @@ cready ready 0 10f
 + v(xdut.tq5) v(xdut.tq4) v(xdut.tq3) v(xdut.tq2) v(xdut.tq1) v(xdut.tq0)
 
 .control
+* The cosim sequencer's XSPICE devices make ngspice lower trtol from 7
+* to 1 for the whole circuit. Setting it back to 7 cut the Newton
+* iterations from 22200 to 13388 and the CPU time from 42 to 27 s; the
+* offsets moved by 0.001 mV at most, the codes and wake-up time not at all.
+set xtrtol=7
 tran 0.5n $&stop 0 1n
 let out_i = v(if_ip) - v(if_in)
 let out_q = v(if_qp) - v(if_qn)
