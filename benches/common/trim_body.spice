@@ -6,8 +6,10 @@
 .include drivers.spice
 
 * KLU in place of Sparse cut the CPU time from 103 to 42 s, and every
-* printed figure was unchanged (typical sample 1, as below).
-.options klu
+* printed figure was unchanged (typical sample 1, as below). reltol
+* relaxed from 1e-3 cut the Newton iterations by 7%, from 13388 to 12411,
+* and moved the offsets by 0.001 mV at most.
+.options klu reltol=3e-3
 
 .param fclk=16e6 pd_fall=100n stop=2.6u
 .csparam fclk={fclk} stop={stop}
