@@ -11,7 +11,11 @@
 * and moved the offsets by 0.001 mV at most.
 .options klu reltol=3e-3
 
-.param fclk=16e6 pd_fall=100n stop=2.6u
+* The run ends 150 ns after ready, where the measurement needs 100 ns.
+* Ending at 2.4 in place of 2.6 us cut the iterations by 6%, and the
+* offsets after trim, read from the records of the longer runs cut at
+* 2.4 us, moved by 0.02 mV at most (-60 mV injected, typical).
+.param fclk=16e6 pd_fall=100n stop=2.4u
 .csparam fclk={fclk} stop={stop}
 
 * ------------------------------------------------------------------
