@@ -13,10 +13,14 @@
 .options reltol=3e-3 klu
 
 * The offset is averaged over whole LO periods from 250 ns after the LO
-* starts. The run ends 50 periods later, since every step with the LO
-* running is costly.
+* starts. The run ends 40 periods later, since every step with the LO
+* running is costly. Averaged over 40 in place of 50 periods, the offsets
+* of typical samples 1 and 2 moved by 0.04 mV at most, the codes not at
+* all, and the runs took 363 and 369 s of CPU time in place of 382 and
+* 396 s (signoff sim signoff/pickup_mixer.toml trim_lo --corner typical
+* --samples 2).
 .param fclk=16e6 flo=433.92e6 pd_fall=100n lo_start=2.6u
-.param stop={lo_start + 250n + 50.5/flo}
+.param stop={lo_start + 250n + 40.5/flo}
 .csparam fclk={fclk} flo={flo} lo_start={lo_start} stop={stop}
 
 * ------------------------------------------------------------------
@@ -51,6 +55,10 @@ cready ready 0 10f
 + v(xdut.tq5) v(xdut.tq4) v(xdut.tq3) v(xdut.tq2) v(xdut.tq1) v(xdut.tq0)
 
 .control
+* trtol stays at 1, where ngspice puts it beside XSPICE devices. Set back
+* to 7, it halved the CPU time but moved the offset of typical sample 1
+* from 33.1 to 42.1 mV.
+*
 * The 1 ns step limit is the trim bench's. Once the LO starts, the
 * corners of its pulse sources are breakpoints, and ngspice holds each
 * step after one to a tenth of the gap to the next, so the steps are
