@@ -7,8 +7,8 @@
 
 * KLU in place of Sparse cut the CPU time from 103 to 42 s, and every
 * printed figure was unchanged (typical sample 1, as below). reltol
-* relaxed from 1e-3 cut the Newton iterations by 7%, from 13388 to 12411,
-* and moved the offsets by 0.001 mV at most.
+* relaxed from 1e-3 cut the Newton iterations from 22200 to 16201 and the
+* CPU time from 42 to 37 s, and moved the offsets by 0.0002 mV at most.
 .options klu reltol=3e-3
 
 * The run ends 150 ns after ready, where the measurement needs 100 ns.
@@ -53,11 +53,10 @@ cready ready 0 10f
 + v(xdut.tq5) v(xdut.tq4) v(xdut.tq3) v(xdut.tq2) v(xdut.tq1) v(xdut.tq0)
 
 .control
-* The cosim sequencer's XSPICE devices make ngspice lower trtol from 7
-* to 1 for the whole circuit. Setting it back to 7 cut the Newton
-* iterations from 22200 to 13388 and the CPU time from 42 to 27 s; the
-* offsets moved by 0.001 mV at most, the codes and wake-up time not at all.
-set xtrtol=7
+* trtol stays at 1, where ngspice puts it beside the cosim sequencer's
+* XSPICE devices. Set back to 7, it cut the Newton iterations by 40%,
+* but the last trial went the other way in 7 of the 18 injected cases
+* (note "Trim codes move with the truncation error tolerance").
 tran 0.5n $&stop 0 1n
 let out_i = v(if_ip) - v(if_in)
 let out_q = v(if_qp) - v(if_qn)
