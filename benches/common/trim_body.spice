@@ -5,16 +5,17 @@
 .include ../../spice/sequencer_cosim.spice
 .include drivers.spice
 
-* KLU in place of Sparse cut the CPU time from 103 to 42 s, and every
-* printed figure was unchanged (typical sample 1, as below). reltol
-* relaxed from 1e-3 cut the Newton iterations from 22200 to 16201 and the
-* CPU time from 42 to 37 s, and moved the offsets by 0.0002 mV at most.
+* The CPU times below are of typical sample 1 of signoff sim
+* signoff/pickup_mixer.toml trim --corner typical --samples 3, rerun with
+* rusage after each change. KLU in place of Sparse cut the CPU time from
+* 103 to 42 s, and every printed figure was unchanged. reltol relaxed from
+* 1e-3 cut the Newton iterations from 22200 to 16201 and the CPU time to
+* 37 s, and moved the offsets by 0.0002 mV at most.
 .options klu reltol=3e-3
 
 * The run ends 150 ns after ready, where the measurement needs 100 ns.
-* Ending at 2.4 in place of 2.6 us cut the iterations by 6%, and the
-* offsets after trim, read from the records of the longer runs cut at
-* 2.4 us, moved by 0.02 mV at most (-60 mV injected, typical).
+* Ending at 2.4 in place of 2.6 us cut the iterations to 15311 and the
+* CPU time to 34 s, and moved the offsets after trim by 0.001 mV.
 .param fclk=16e6 pd_fall=100n stop=2.4u
 .csparam fclk={fclk} stop={stop}
 
@@ -44,9 +45,7 @@ cqn if_qn 0 1p
 cready ready 0 10f
 
 * Only what the measurement reads is kept. Saving every node took 116 s
-* of CPU time against 103 s, and every printed figure was unchanged
-* (typical sample 1 of signoff sim signoff/pickup_mixer.toml trim
-* --corner typical --samples 3, rerun with rusage).
+* of CPU time against 103 s, and every printed figure was unchanged.
 .save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(pd) v(ready) v(vdd)
 + v(xdut.cmp_clk) v(xdut.hold)
 + v(xdut.ti5) v(xdut.ti4) v(xdut.ti3) v(xdut.ti2) v(xdut.ti1) v(xdut.ti0)
@@ -55,7 +54,7 @@ cready ready 0 10f
 .control
 * trtol stays at 1, where ngspice puts it beside the cosim sequencer's
 * XSPICE devices. Set back to 7, it cut the Newton iterations by 40%,
-* but the last trial went the other way in 7 of the 18 injected cases
+* but the last trial went the other way in 5 of the 18 injected cases
 * (note "Trim codes move with the truncation error tolerance").
 tran 0.5n $&stop 0 1n
 let out_i = v(if_ip) - v(if_in)
