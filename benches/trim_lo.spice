@@ -59,10 +59,12 @@ cready ready 0 10f
 * to 7, it halved the CPU time but moved the offset of typical sample 1
 * from 33.1 to 42.1 mV.
 *
-* The 1 ns step limit is the trim bench's. Once the LO starts, the
-* corners of its pulse sources are breakpoints, and ngspice holds each
-* step after one to a tenth of the gap to the next, so the steps are
-* fine only while the LO runs.
+* The 1 ns step limit came from the trim bench, which now takes 2 ns. It
+* is kept here, where the offset follows the step control, and it only
+* bears on the wake-up. Once the LO starts, the corners of its pulse
+* sources are breakpoints, and ngspice holds each step after one to a
+* tenth of the gap to the next, so the steps are fine only while the LO
+* runs.
 tran 0.5n $&stop 0 1n
 let out_i = v(if_ip) - v(if_in)
 let out_q = v(if_qp) - v(if_qn)

@@ -17,11 +17,12 @@
 * Ending at 2.4 in place of 2.6 us cut the iterations to 15311 and the
 * CPU time to 34 s, and moved the offsets after trim by 0.001 mV.
 *
-* With the three changes, every code and wake-up time was kept and the
-* offsets moved by 0.03 mV at most, over trim at typical (--samples 3),
-* at slow_cold and fast_hot (--samples 0, then 2) and trim_inject at the
-* three corners. The CPU time fell from 578 to 229 s over the six runs at
-* slow_cold and fast_hot, and from 1777 to 748 s over trim_inject.
+* With these and the step limit below, every code and wake-up time was
+* kept and the offsets moved by 0.03 mV at most, over trim at typical
+* (--samples 3), at slow_cold and fast_hot (--samples 0, then 2) and
+* trim_inject at the three corners. The CPU time fell from 578 to 194 s
+* over the six runs at slow_cold and fast_hot, and from 1777 to 608 s
+* over trim_inject.
 .param fclk=16e6 pd_fall=100n stop=2.4u
 .csparam fclk={fclk} stop={stop}
 
@@ -63,7 +64,12 @@ cready ready 0 10f
 * but one decision went the other way in both fast_hot samples and in 5
 * of the 18 injected cases (note "Trim codes move with the truncation
 * error tolerance").
-tran 0.5n $&stop 0 1n
+*
+* A 2 ns step limit in place of 1 ns cut the Newton iterations of sample 1
+* by 13% and the CPU time of the 27 runs above from 1076 to 896 s, on a
+* shared machine where reruns of one deck spread by a tenth. Every code
+* was kept, and the offsets moved by 0.01 mV at most.
+tran 0.5n $&stop 0 2n
 let out_i = v(if_ip) - v(if_in)
 let out_q = v(if_qp) - v(if_qn)
 let cm_i = (v(if_ip) + v(if_in)) / 2

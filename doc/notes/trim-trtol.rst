@@ -54,5 +54,6 @@ sample 1 from 33.1 to 42.1 mV, with the same codes.
 =====
 
 The trim and trim_lo benches keep trtol at 1. The trim benches keep KLU,
-reltol 3e-3 and the shorter run. With those, every run listed above kept
-its codes and wake-up time, and the offsets moved by 0.03 mV at most.
+reltol 3e-3 and the shorter run, and take a 2 ns step limit. With those,
+every run listed above kept its codes and wake-up time, and the offsets
+moved by 0.03 mV at most.
