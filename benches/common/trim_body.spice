@@ -5,7 +5,25 @@
 .include ../../spice/sequencer_cosim.spice
 .include drivers.spice
 
-.param fclk=16e6 pd_fall=100n stop=2.6u
+* The CPU times below are of typical sample 1 of signoff sim
+* signoff/pickup_mixer.toml trim --corner typical --samples 3, rerun with
+* rusage after each change. KLU in place of Sparse cut the CPU time from
+* 103 to 42 s, and every printed figure was unchanged. reltol relaxed from
+* 1e-3 cut the Newton iterations from 22200 to 16201 and the CPU time to
+* 37 s, and moved the offsets by 0.0002 mV at most.
+.options klu reltol=3e-3
+
+* The run ends 150 ns after ready, where the measurement needs 100 ns.
+* Ending at 2.4 in place of 2.6 us cut the iterations to 15311 and the
+* CPU time to 34 s, and moved the offsets after trim by 0.001 mV.
+*
+* With these and the step limit below, every code and wake-up time was
+* kept and the offsets moved by 0.03 mV at most, over trim at typical
+* (--samples 3), at slow_cold and fast_hot (--samples 0, then 2) and
+* trim_inject at the three corners. The CPU time fell from 578 to 194 s
+* over the six runs at slow_cold and fast_hot, and from 1777 to 608 s
+* over trim_inject.
+.param fclk=16e6 pd_fall=100n stop=2.4u
 .csparam fclk={fclk} stop={stop}
 
 * ------------------------------------------------------------------
@@ -33,8 +51,25 @@ cqp if_qp 0 1p
 cqn if_qn 0 1p
 cready ready 0 10f
 
+* Only what the measurement reads is kept. Saving every node took 116 s
+* of CPU time against 103 s, and every printed figure was unchanged.
+.save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(pd) v(ready) v(vdd)
++ v(xdut.cmp_clk) v(xdut.hold)
++ v(xdut.ti5) v(xdut.ti4) v(xdut.ti3) v(xdut.ti2) v(xdut.ti1) v(xdut.ti0)
++ v(xdut.tq5) v(xdut.tq4) v(xdut.tq3) v(xdut.tq2) v(xdut.tq1) v(xdut.tq0)
+
 .control
-tran 0.5n $&stop 0 1n
+* trtol stays at 1, where ngspice puts it beside the cosim sequencer's
+* XSPICE devices. Set back to 7, it cut the Newton iterations by 40%,
+* but one decision went the other way in both fast_hot samples and in 5
+* of the 18 injected cases (note "Trim codes move with the truncation
+* error tolerance").
+*
+* A 2 ns step limit in place of 1 ns cut the Newton iterations of sample 1
+* by 13% and the CPU time of the 27 runs above from 1076 to 896 s, on a
+* shared machine where reruns of one deck spread by a tenth. Every code
+* was kept, and the offsets moved by 0.01 mV at most.
+tran 0.5n $&stop 0 2n
 let out_i = v(if_ip) - v(if_in)
 let out_q = v(if_qp) - v(if_qn)
 let cm_i = (v(if_ip) + v(if_in)) / 2
