@@ -31,7 +31,8 @@ the supply.
 =====
 
 The bench keeps the 100 ps limit. The trim_lo bench, whose sequencer is
-the RTL through d_cosim, keeps the 1 ns limit of the trim bench.
+the RTL through d_cosim, keeps a 1 ns limit (the trim bench now takes
+2 ns).
 
 4 A looser step with a tighter reltol
 =====================================
