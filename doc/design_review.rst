@@ -166,9 +166,10 @@ and the measurements. Each row names the run that covers it.
        and fast_hot, against 15.30 dB for the first stage at typical
        (signoff sim noise, circuits of commits c52e42e and 7a61673).
        tia_loop, cm_loop, vcm_loop, gain and trim met at every corner on
-       the new stage. function_ready_settled regressed in the CI run of
-       commit c6f1aa2 and stands in the pending list (note "Output error
-       at ready after the circuit changes").
+       the new stage. function_ready_settled read 11.4 to 19.6 mV in the
+       CI run of commit c6f1aa2; the instant at ready caught the LO
+       ripple, and over four LO periods the same records read 0.16 to
+       0.93 mV (note "Output error at ready after the circuit changes").
    * - D2
      - offset_trimmed passed with no trim at all: the untrimmed spread of
        the mismatch samples was already under the limit, so a dead DAC
@@ -287,19 +288,30 @@ and the measurements. Each row names the run that covers it.
        powerdown forced 100 ps steps through the whole run and trim_lo
        saved every node.
      - medium
-     - KLU in the LO benches; trim_lo steps at 1 ns until the LO starts,
-       saves only what it reads and averages 50 LO periods. powerdown
-       keeps 100 ps, because the gate-level sequencer did not wake at
-       slow_cold with 250 ps or 1 ns. The tests run beside the
-       sign-off, and the minutes of each bench are printed after a
-       failed run too.
+     - KLU in the LO benches; trim_lo steps at 1 ns until the LO starts
+       and saves only what it reads. The trim benches save only what
+       they read, take KLU, reltol 3e-3 and a 2 ns limit, and end 150 ns
+       after ready; trim_lo averages 40 LO periods. function lets pd
+       fall at 20 ns, starts its window 230 ns after ready and takes a
+       200 ps limit; the mismatch draws of the hold offset run a hold
+       bench that ends 75 ns after the LO release. powerdown keeps
+       100 ps, because the gate-level sequencer did not wake at
+       slow_cold with 250 ps or 1 ns and skipped counts with 1 ns at
+       reltol 1e-3, and it refuses a wake-up shorter than 33 clock
+       cycles. It averages 43 LO periods centred
+       where the 216 were. The configurations are signed off side by
+       side, the tests run beside them, and the minutes of each bench
+       are printed after a failed run too.
      - Minutes a run at typical, before and after: function 34.3 and
        23.6, trim_lo 8.8 and 4.0, powerdown 27.0 and 11.3 (single runs
-       on a loaded machine, circuit of commit 2069125). The clean-clone
-       CI run of commit c6f1aa2, with the drawn core and the new rows,
-       took 63 minutes, over the 45-minute aim: the sign-off queues the
-       function bench's corner runs (32 minutes the longest) behind the
-       trim and trim_lo runs. CI prints the minutes of each bench.
+       on a loaded machine, circuit of commit 2069125). The trim and
+       trim_inject runs take a third of their CPU time with the same
+       codes and wake-up and offsets within 0.03 mV (27 runs at the
+       three corners, commits 82230a8 and 92f3f97). function at typical
+       read 19.02 against 19.03 dB with the same hold offset and active
+       power (scratch run of the new settings against the CI run of
+       commit c6f1aa2); powerdown read 4.92 uA at fast_hot before and
+       after. CI prints the minutes of each bench.
 
 The lesser remarks of the same reading were handled as follows. The
 trim DAC's current sources are one device a unit, so each unit draws its
@@ -311,8 +323,8 @@ decision, 62.5 ns after hold falls, instead of 200 ns. .ci/run refuses
 an Icarus, yosys or ngspice that cannot run the benches, since Debian's
 builds lack read_slang and Icarus 13. A printed figure is refused when
 it is nan or inf (its guard could never fire before). The power-down
-figure is still averaged 1.0 to 1.5 us after pd rises. There the current
-still decays, with a time constant of about 3 us towards about 4.3 uA at
-fast_hot, so the figure (4.92 uA in the CI run of commit c6f1aa2) is an
+figure is still taken near 1.25 us after pd rises, now over 43 LO
+periods. There the current still decays, with a time constant of about
+3 us towards about 4.3 uA at fast_hot, so the figure (4.92 uA) is an
 upper bound of the settled current (note "Power-down current after pd
 rises").
