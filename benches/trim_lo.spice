@@ -12,15 +12,18 @@
 * 0.04 dB at most.
 .options reltol=3e-3 klu
 
-* The offset is averaged over whole LO periods from 250 ns after the LO
-* starts. The run ends 40 periods later, since every step with the LO
-* running is costly. Averaged over 40 in place of 50 periods, the offsets
-* of typical samples 1 and 2 moved by 0.04 mV at most, the codes not at
-* all, and the runs took 363 and 369 s of CPU time in place of 382 and
-* 396 s (signoff sim signoff/pickup_mixer.toml trim_lo --corner typical
+* The offset is averaged over whole LO periods from 150 ns after the LO
+* starts, after a common-mode kick has settled (109 ns at most in the
+* cm_loop bench, CI run of commit 60173e6), and the run ends 40 periods
+* later, since every step with the LO running is costly. Moving the start
+* between 100 and 250 ns moved the offsets of typical samples 1 and 2 by
+* 0.3 mV at most. Averaged over 40 in place of 50 periods, the offsets of
+* typical samples 1 and 2 moved by 0.04 mV at most, the codes not at all,
+* and the runs took 363 and 369 s of CPU time in place of 382 and 396 s
+* (signoff sim signoff/pickup_mixer.toml trim_lo --corner typical
 * --samples 2).
 .param fclk=16e6 flo=433.92e6 pd_fall=100n lo_start=2.6u
-.param stop={lo_start + 250n + 40.5/flo}
+.param stop={lo_start + 150n + 40.5/flo}
 .csparam fclk={fclk} flo={flo} lo_start={lo_start} stop={stop}
 
 * ------------------------------------------------------------------

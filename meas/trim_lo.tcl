@@ -3,10 +3,13 @@
 # ------------------------------------------------------------------
 source [file join [file dirname [info script]] trim.tcl]
 
-namespace eval trim_lo {}
+namespace eval trim_lo {
+    # time from the LO's start to the averaging window
+    variable settle 150e-9
+}
 
 # The LO starts after ready, and the offset is averaged over whole LO
-# periods from 250 ns after the start.
+# periods from settle after the start.
 proc trim_lo::measure {record_path stimulus_path} {
     set stimulus [record::settings $stimulus_path]
     set supply   [record::setting $stimulus supply]
@@ -19,7 +22,8 @@ proc trim_lo::measure {record_path stimulus_path} {
     if {[dict get $events ready] > $lo_start} {
         error "trim_lo: ready rose [format %.0f [expr {([dict get $events ready] - $lo_start) * 1e9}]] ns after the LO started"
     }
-    set start [expr {$lo_start + 250e-9}]
+    variable settle
+    set start [expr {$lo_start + $settle}]
     set periods [expr {floor(($stop - $start) * $lo_frequency)}]
     if {$periods < 20} {
         error "trim_lo: only $periods LO periods after settling, 20 are needed"
