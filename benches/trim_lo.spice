@@ -17,7 +17,8 @@
 * cm_loop bench, CI run of commit 60173e6), and the run ends 40 periods
 * later, since every step with the LO running is costly. Moving the start
 * between 100 and 250 ns moved the offsets of typical samples 1 and 2 by
-* 0.3 mV at most. Averaged over 40 in place of 50 periods, the offsets of
+* 0.3 mV at most; at 150 ns they read 32.95 and 35.55 mV, against 33.09
+* and 35.38 mV at 250 ns (CI run of commit c6f1aa2). Averaged over 40 in place of 50 periods, the offsets of
 * typical samples 1 and 2 moved by 0.04 mV at most, the codes not at all,
 * and the runs took 363 and 369 s of CPU time in place of 382 and 396 s
 * (signoff sim signoff/pickup_mixer.toml trim_lo --corner typical
