@@ -56,12 +56,39 @@ xcac4 rf_in rf sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xrbias rf vcm 0 sky130_fd_pr__res_high_po w=0.35 l=19.2
 
 * ------------------------------------------------------------------
+* Designed current
+* ------------------------------------------------------------------
+* The settling band is taken around the current that the reference gives
+* at this corner in its conducting state, not around 10 uA, because RREF
+* (res_high_po) follows its corner by -25% to +30% and the current with
+* it. That state comes from an operating point with the supply steady and
+* en high, where the nodeset puts g1 near Vgs of MN1 so that the start-up
+* circuit has no part in it. A reference that stays off in a transient
+* case then misses this current and gives no figure. Every other case
+* starts with vdd at 0 or en low, where the reference has only its off
+* state, so the nodeset cannot move them.
+.nodeset v(xdut.g1)=0.6
+
+* ------------------------------------------------------------------
 * Cases
 * ------------------------------------------------------------------
 .control
 set wr_vecnames
 set wr_singlescale
-save i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe_vdd) v(vdd) v(en) v(por_n) v(vcm)
+save i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe_vdd) v(vdd) v(en) v(por_n) v(vcm) v(xdut.g1)
+
+* designed current, supply steady and en high
+alterparam steady = 1
+alterparam enh = 1
+reset
+op
+let ib_tia_i = i(vprobe1)
+let ib_tia_q = i(vprobe2)
+let ib_dac_i = i(vprobe3)
+let ib_dac_q = i(vprobe4)
+let g1 = v(xdut.g1)
+print ib_tia_i ib_tia_q ib_dac_i ib_dac_q g1 > designed.txt
+destroy all
 
 * power-down release with the supply steady
 alterparam steady = 1

@@ -5,6 +5,7 @@ source [file join [file dirname [info script]] record.tcl]
 
 namespace eval startup {
     variable nominal   10e-6
+    variable plausible 0.50
     variable sanity    0.20
     variable band      0.02
     variable tail      100e-9
@@ -47,7 +48,7 @@ proc startup::reference_time {times supply enable} {
 }
 
 # ------------------------------------------------------------------
-# Settling
+# Final value and band
 # ------------------------------------------------------------------
 proc startup::final_value {times values} {
     variable tail
@@ -88,17 +89,62 @@ proc startup::band_entry {times values t0 final band} {
     return [expr {max(0.0, $crossing - $t0)}]
 }
 
-# Settling of one output current; its final value must be near the
-# design, so a reference that never started cannot pass
-proc startup::settle_time {times values t0} {
+# ------------------------------------------------------------------
+# Designed current
+# ------------------------------------------------------------------
+# Read from the operating point that the bench prints ("name = value"),
+# with the reference held in its conducting state at the bench's corner.
+# A point far from 10 uA is the off state or a broken deck, and must not
+# become the band.
+proc startup::designed {path} {
+    variable outputs
     variable nominal
+    variable plausible
+    if {![file exists $path]} {
+        error "startup: designed current $path: missing"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+
+    set found [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![record::finite $value]} {
+            error "startup: designed current $path: line $number is not a name and a number: '$line'"
+        }
+        dict set found $name [expr {double($value)}]
+    }
+
+    set designed [dict create]
+    foreach name $outputs {
+        if {![dict exists $found $name]} {
+            error "startup: designed current $path: no $name"
+        }
+        set value [dict get $found $name]
+        if {abs($value - $nominal) > $plausible * $nominal} {
+            error [format "startup: designed %s %.4g uA is not within %g%% of %g uA, so the operating point is not the conducting state" \
+                $name [expr {$value * 1e6}] [expr {$plausible * 100}] [expr {$nominal * 1e6}]]
+        }
+        dict set designed $name $value
+    }
+    return $designed
+}
+
+# ------------------------------------------------------------------
+# Settling of one output current
+# ------------------------------------------------------------------
+# Its final value must lie near the designed current at this corner, so
+# a reference that never started cannot pass.
+proc startup::settle_time {times values t0 designed} {
     variable sanity
     variable band
 
     set final [startup::final_value $times $values]
-    if {abs($final - $nominal) > $sanity * $nominal} {
-        error [format "startup: final current %.4g uA is not within %g%% of %g uA" \
-            [expr {$final * 1e6}] [expr {$sanity * 100}] [expr {$nominal * 1e6}]]
+    if {abs($final - $designed) > $sanity * $designed} {
+        error [format "startup: final current %.4g uA is not within %g%% of the designed %.4g uA" \
+            [expr {$final * 1e6}] [expr {$sanity * 100}] [expr {$designed * 1e6}]]
     }
     return [startup::band_entry $times $values $t0 $final $band]
 }
@@ -145,10 +191,12 @@ proc startup::por_threshold {supply por} {
 # ------------------------------------------------------------------
 # One case
 # ------------------------------------------------------------------
-# Returns a dict: settle (worst output, seconds), output (its name),
-# por (threshold in volts, or "" where the supply was steady), vcm and
+# designed maps each output to its designed current. Returns a dict:
+# settle (worst output, seconds), output (its name), error (largest
+# relative distance of a final current from its designed value), por
+# (threshold in volts, or "" where the supply was steady), vcm and
 # vcm_settle (seconds).
-proc startup::measure {path} {
+proc startup::measure {path designed} {
     variable outputs
     set columns [record::load $path]
     set times [record::column $columns time]
@@ -160,8 +208,12 @@ proc startup::measure {path} {
         lappend currents $name [record::column $columns $name]
     }
     set settles {}
+    set distance 0.0
     foreach {name values} $currents {
-        lappend settles $name [startup::settle_time $times $values $t0]
+        set target [dict get $designed $name]
+        lappend settles $name [startup::settle_time $times $values $t0 $target]
+        set final [startup::final_value $times $values]
+        set distance [expr {max($distance, abs($final / $target - 1))}]
     }
     lassign [pick::worst max $settles] worst settle
 
@@ -170,7 +222,7 @@ proc startup::measure {path} {
         set por [startup::por_threshold $supply [record::column $columns v(por_n)]]
     }
     set vcm [record::column $columns v(vcm)]
-    return [dict create settle $settle output $worst por $por \
+    return [dict create settle $settle output $worst error $distance por $por \
         vcm [startup::final_value $times $vcm] vcm_settle [startup::vcm_settle $times $vcm $t0]]
 }
 
@@ -192,9 +244,10 @@ if {[info script] eq $::argv0} {
         exit 1
     }
     if {[catch {
+        set designed [startup::designed [file join $::env(SIGNOFF_DIR) designed.txt]]
         set results {}
         foreach name $startup::cases {
-            dict set results $name [startup::measure [file join $::env(SIGNOFF_DIR) $name.txt]]
+            dict set results $name [startup::measure [file join $::env(SIGNOFF_DIR) $name.txt] $designed]
         }
         set worst [startup::worst_case $results]
     } message]} {
@@ -202,6 +255,16 @@ if {[info script] eq $::argv0} {
         exit 1
     }
 
+    set total 0.0
+    dict for {name value} $designed {
+        set total [expr {$total + $value}]
+    }
+    record::figure designed_ua [expr {1e6 * $total / [dict size $designed]}]
+    set distance 0.0
+    dict for {name result} $results {
+        set distance [expr {max($distance, [dict get $result error])}]
+    }
+    record::figure final_error_pct [expr {100 * $distance}]
     foreach name $startup::cases {
         record::figure settle_${name}_ns [expr {[dict get $results $name settle] * 1e9}]
     }
