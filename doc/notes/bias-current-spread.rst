@@ -73,10 +73,11 @@ a safeguard rather than a necessity at typical.
 4 Results
 =========
 
-The start-up bench was rerun at the six crossings on the circuit of
-branch bias with the fix::
+The start-up bench was rerun at the six crossings with the fix, and its
+section of the crossings record regenerated, on the circuit of commit
+67530e4::
 
-    signoff sim records/records.toml startup --corner ss_hot_low,ff_cold_high,ff_hot_low,tt_hot_low,ss_cold_passives_low,ff_hot_passives_high --samples 0 -j 1
+    RECORDS_JOBS=1 tclsh scripts/records.tcl crossings doc/crossings.rst startup
 
 The table below gives the designed current and the worst settling time
 of the five cases (row bias_startup, at most 1000 ns). In every case the
@@ -97,5 +98,8 @@ At ss, 1.71 V, 105 C with the resistors high the power-on reset never
 went low on the 1 ms supply ramps, so that crossing still has no figure
 (note "Power-on reset missed on a slow ramp at ss, 105 C"). Its release
 and 10 us ramp cases, read from the same run's records with
-meas/startup.tcl, settled in 183 ns. At typical
-the bench reads a designed current of 9.99 uA and settles in 127 ns.
+meas/startup.tcl, settled in 183 ns.
+
+At typical the bench reads a designed current of 9.99 uA and settles in
+127 ns (signoff sim signoff/pickup_mixer.toml startup --corner typical,
+circuit of commit 79b575a).

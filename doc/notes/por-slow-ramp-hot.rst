@@ -2,9 +2,9 @@
 .. por-slow-ramp-hot.rst   power-on reset missed on a slow ramp, ss hot
 .. ------------------------------------------------------------------
 
-================================================
+=================================================
 Power-on reset missed on a slow ramp at ss, 105 C
-================================================
+=================================================
 
 1 What failed
 =============
