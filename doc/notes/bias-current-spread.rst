@@ -41,7 +41,7 @@ The spread is kept in the circuit. The trim DAC's unit currents are
 copies of the reference, and the TIA feedback resistor Rf is res_high_po
 as well, so the DAC step at the TIA output follows Rf over RREF and
 stays within 1.70 to 2.14 mV over the crossings (trim bench, crossings
-record of commit a43d165). A reference held flat over the resistor
+record of commit 6d59f15). A reference held flat over the resistor
 corner would move the trim step by the whole resistor spread.
 
 3 Fix
