@@ -76,11 +76,11 @@ figures.
 ======================== ========= ========= =========
 Figure                   typical   slow_cold fast_hot
 ======================== ========= ========= =========
-ready through the ramp   43.7 mV   57.0 mV   39.3 mV 
+ready through the ramp   43.7 mV   57.0 mV   39.3 mV
 por_n released           7.63 us   8.94 us   6.40 us
 hold                     15.99 cyc 15.99 cyc 15.99 cyc
 wake-up after the pulse  34.05 cyc 34.08 cyc 34.05 cyc
-larger offset after      0.99 mV   1.06 mV   0.91 mV  
+larger offset after      0.99 mV   1.06 mV   0.91 mV
 ======================== ========= ========= =========
 
 bias_en stayed below 5 uV from the end of the ramp to the end of the pd
