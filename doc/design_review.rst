@@ -81,8 +81,11 @@ the plan (R1 to R8) and of a second one (C1 to C4).
      - A power-on reset from the bias block is ORed with pd; unused
        states return to reset.
      - Icarus test from random register states. The recorded gate-level
-       run of a vdd ramp with pd held low (make records) fails and stands
-       in the pending list; see the note on the supply-ramp record.
+       run of a vdd ramp with pd held low (make records, doc/vdd_ramp.rst)
+       meets its rows at every corner. At ss, 1.71 V, 105 C with the
+       passives high the power-on reset misses a 1 ms ramp, which stands
+       in the pending list (note "Power-on reset missed on a slow ramp at
+       ss, 105 C").
    * - R7
      - A mirror gate isolated by a pass switch keeps its active level on
        its capacitance for milliseconds after pd rises.
@@ -328,3 +331,62 @@ periods. There the current still decays, with a time constant of about
 3 us towards about 4.3 uA at fast_hot, so the figure (4.92 uA) is an
 upper bound of the settled current (note "Power-down current after pd
 rises").
+
+3 Findings of the corner runs
+=============================
+
+The crossings, the supply-ramp record and the reruns of the first
+whole circuit's figures found the cases below. Each row names the run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - E1
+     - At four of the six crossings the start-up bench gave no figure:
+       the reference follows its res_high_po corner (7.4 to 13.2 uA) and
+       left the 20% band around a fixed 10 uA.
+     - medium
+     - The band is taken around the designed current at that corner,
+       from an operating point with the supply steady and en high and
+       the reference held conducting by a nodeset. A designed point more
+       than 50% from 10 uA fails.
+     - startup tests: 7.4 uA against 7.4 uA designed reads 800 ns,
+       10 uA against 7.4 uA fails, an off-state operating point fails.
+       Crossings record, start-up section: 99.6 to 184.2 ns at five
+       crossings.
+   * - E2
+     - On a 1 ms supply ramp at ss, 1.71 V, 105 C with the passives
+       high, por_n follows vdd and never asserts; the reset latch sets
+       at 0.44 V.
+     - medium
+     - Open: the reset latch of the bias cell is to be changed.
+     - startup at the crossings (make crossings); listed as pending.
+   * - E3
+     - After the pd pulse of the supply-ramp record the step counter
+       skipped ahead (ready after 26 or 33 cycles at typical, never at
+       slow_cold and fast_hot). With 1 ns steps a counter flop changed
+       while its clock was steady.
+     - medium
+     - Breakpoints every 100 ps from 2 ns before to 8.4 ns after each
+       clock crossing of the wake-up; the ramp keeps 1 ns. The
+       power-down measurement refuses a wake-up shorter than 33 clock
+       cycles, which a 1 ns step at reltol 1e-3 gave there too.
+     - make records: ready and bias_en low through the ramp, hold 16
+       cycles, ready on the 35th edge and the offset after ready, at
+       every corner; powerdown test with a wake-up of 17.6 cycles.
+   * - E4
+     - function_ready_settled read one instant of the outputs, which
+       carry an LO ripple of 9.6 to 20.4 mV rms, so it read 11.4 to
+       19.6 mV where the baseband error was under 1 mV.
+     - medium
+     - The output and the fitted tone are averaged over four LO periods
+       centred on ready; the ripple is printed as ripple_rms_mv.
+     - function tests: a 25 mV and 10 mV ripple on settled outputs reads
+       no error, 20 mV and 10 mV tails still read 5.73 and 2.87 mV.
