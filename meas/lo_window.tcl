@@ -120,7 +120,44 @@ proc lo_window::measure {record_path stimulus_path} {
     return [dict create \
         window_pct    [lindex [pick::worst max $window_cases] 1] \
         overlap_ps    [lindex [pick::worst max $overlap_cases] 1] \
-        gate_high_pct [lindex [pick::worst max $high_cases] 1]]
+        gate_high_pct [lindex [pick::worst max $high_cases] 1] \
+        iq_skew_ps    [lo_window::iq_skew $windows $period]]
+}
+
+# ------------------------------------------------------------------
+# I/Q timing
+# ------------------------------------------------------------------
+# The I window centre is the mean of the I+ centre and the I- centre
+# half a period back, and Q likewise. The skew is the Q centre less the
+# I centre less a quarter period, so a late Q reads positive, and it is
+# worked out for each I+, Q+, I-, Q- run of windows. The case of largest
+# magnitude is returned with its sign.
+proc lo_window::iq_skew {windows period} {
+    set cases {}
+    set count [llength $windows]
+    for {set n 0} {$n + 3 < $count} {incr n} {
+        if {[lindex $windows $n 2] ne "ip"} {
+            continue
+        }
+        set centres {}
+        foreach window [lrange $windows $n [expr {$n + 3}]] {
+            lappend centres [expr {0.5 * ([lindex $window 0] + [lindex $window 1])}]
+        }
+        lassign $centres ip qp in qn
+        set centre_i [expr {0.5 * ($ip + $in - 0.5 * $period)}]
+        set centre_q [expr {0.5 * ($qp + $qn - 0.5 * $period)}]
+        lappend cases [expr {1e12 * ($centre_q - $centre_i - 0.25 * $period)}]
+    }
+    if {[llength $cases] == 0} {
+        error "lo_window: no whole run of I+, Q+, I- and Q- windows for the I/Q skew"
+    }
+    set worst [lindex $cases 0]
+    foreach skew $cases {
+        if {abs($skew) > abs($worst)} {
+            set worst $skew
+        }
+    }
+    return $worst
 }
 
 if {[info script] eq $::argv0} {

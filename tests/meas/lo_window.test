@@ -35,6 +35,31 @@ test lo_window-early "long g270: the same worst figures, found earlier in the pe
          [near [dict get $figures overlap_ps] 92.18 1.0]
 } -result {1 1}
 
+test lo_window-centred "gates of equal width leave no I/Q skew" -body {
+    set figures [lo_window::measure $cases/known.txt $cases/stimulus.txt]
+    near [dict get $figures iq_skew_ps] 0.0 0.5
+} -result 1
+
+test lo_window-q-late "0 and 180 gates longer than 90 and 270: Q late by 0.01 T" -body {
+    set figures [lo_window::measure $cases/q_late.txt $cases/stimulus.txt]
+    near [dict get $figures iq_skew_ps] 23.05 0.5
+} -result 1
+
+test lo_window-q-early "0 and 180 gates shorter than 90 and 270: Q early by 0.01 T" -body {
+    set figures [lo_window::measure $cases/q_early.txt $cases/stimulus.txt]
+    near [dict get $figures iq_skew_ps] -23.05 0.5
+} -result 1
+
+test lo_window-mixed-late "skew +23.05 then -11.52 ps by turns: the larger kept with its sign" -body {
+    set figures [lo_window::measure $cases/mixed_late.txt $cases/stimulus.txt]
+    near [dict get $figures iq_skew_ps] 23.05 0.5
+} -result 1
+
+test lo_window-mixed-early "skew +5.76 then -23.05 ps by turns: the larger kept with its sign" -body {
+    set figures [lo_window::measure $cases/mixed_early.txt $cases/stimulus.txt]
+    near [dict get $figures iq_skew_ps] -23.05 0.5
+} -result 1
+
 test lo_window-reversed "phases turning the wrong way fail" -body {
     lo_window::measure $cases/reversed.txt $cases/stimulus.txt
 } -returnCodes error -match glob -result "*expected*"
@@ -71,6 +96,10 @@ test lo_window-stuck "a gate that never crosses the threshold fails" -setup {
 } -body {
     lo_window::measure $broken $cases/stimulus.txt
 } -returnCodes error -match glob -result "*gate g90*"
+
+test lo_window-no-run "windows with no whole I+ to Q- run leave no skew" -body {
+    lo_window::iq_skew {{0 1e-10 qp} {6e-10 7e-10 in} {1.2e-9 1.3e-9 qn} {1.8e-9 1.9e-9 ip}} 2.3e-9
+} -returnCodes error -match glob -result "*no whole run*"
 
 test lo_window-garbled "a truncated record fails" -setup {
     set handle [open $cases/known.txt r]
