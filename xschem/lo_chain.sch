@@ -10,35 +10,35 @@ C {devices/ipin.sym} 0 -260 0 0 {name=p2 lab=en}
 C {devices/opin.sym} 0 -220 0 0 {name=p3 lab=out}
 C {devices/iopin.sym} 0 -180 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} 0 -140 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MPA W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MPA W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l1 sig_type=std_logic lab=nand}
 C {devices/lab_pin.sym} 220 -330 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l3 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {input gate sees only the bench LO, keep small} 260 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -150 0 0 {name=MPB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {2 um: threshold mismatch in the first two stages sets most of the duty error of the chain, which turns into I/Q skew. Wider loads the LO pin more} 260 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -150 0 0 {name=MPB W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -120 0 0 {name=l5 sig_type=std_logic lab=nand}
 C {devices/lab_pin.sym} 220 -180 0 0 {name=l6 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 -150 0 0 {name=l7 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 220 -150 0 0 {name=l8 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNA W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNA W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l9 sig_type=std_logic lab=nand}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l10 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l11 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {series pair, 1 um each} 260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MNB W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {series pair, 2 um each} 260 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MNB W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l13 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l15 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MP1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MP1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -270 0 0 {name=l17 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 520 -330 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l19 sig_type=std_logic lab=nand}
 C {devices/lab_pin.sym} 520 -300 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {taper 1:3:8, fanout near 3} 560 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -150 0 0 {name=MN1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {4/2, doubled for the same reason} 560 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -150 0 0 {name=MN1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -180 0 0 {name=l21 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 520 -120 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 480 -150 0 0 {name=l23 sig_type=std_logic lab=nand}
