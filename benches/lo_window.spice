@@ -1,6 +1,6 @@
 * lo_window: final LO gate windows with the core loaded by running TIAs
 * ------------------------------------------------------------------
-* lo_window.spice   final LO gate windows and adjacent overlap
+* lo_window.spice   LO gate windows, adjacent overlap and I/Q skew
 * ------------------------------------------------------------------
 .include common/drivers.spice
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# lo_window.tcl   conduction windows and overlap of the LO gates
+# lo_window.tcl   LO gate windows, overlap and I/Q skew
 # ------------------------------------------------------------------
 source [file join [file dirname [info script]] record.tcl]
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# lo_window.test   LO gate windows and overlap on known records
+# lo_window.test   LO gate windows, overlap and I/Q skew on known records
 # ------------------------------------------------------------------
 package require tcltest 2.5
 namespace import tcltest::*
