@@ -1,0 +1,68 @@
+.. ------------------------------------------------------------------
+.. gain-step-iq-phase.rst   I/Q phase set by the gain bench's time step
+.. ------------------------------------------------------------------
+
+==============================================
+I/Q phase error set by the gain bench's step
+==============================================
+
+1 What failed
+=============
+
+With no mismatch, the deck of the gain_mismatch bench (reltol 1e-3,
+largest step 50 ps) read an I/Q phase error of 0.896 deg on the extracted
+core and 0.045 deg on the schematic core at typical. The four gate lines
+recorded in the same extracted run were symmetric: their I/Q skew at the
+switch threshold was -0.48 ps, which is -0.075 deg at the IF. The runs
+were the bench's deck from ``signoff sim`` on the circuit of commit
+82230a8, rerun by hand with the gate lines also written and, for the
+schematic case, the core's subcircuit replaced by its netlist.
+
+Changes to the extracted netlist that cannot move the phase by more than
+a few thousandths of a degree moved it by up to 1.2 deg, as the table
+below shows. In each case the coupling capacitors named were moved to
+ground on both sides, so every node kept its capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted core, no mismatch, typical
+     - I/Q phase error (deg)
+     - I gain (dB)
+     - Q gain (dB)
+   * - as extracted
+     - 0.896
+     - 19.041
+     - 19.043
+   * - LO nets to rf coupling grounded (17 capacitors)
+     - -0.308
+     - 18.960
+     - 18.989
+   * - LO nets to switch mid nodes and outputs grounded (111 capacitors)
+     - 0.372
+     - 18.926
+     - 18.981
+   * - as extracted, largest step 5 ps
+     - -0.098
+     - 19.089
+     - 19.119
+
+2 Cause
+=======
+
+The largest step of 50 ps is long against the edges of a conduction
+window, and the charge that each switch pair passes at those edges is
+integrated on the simulator's grid. The likely mechanism is that the step
+control lands differently on each window of the extracted core, which has
+many more nodes than the schematic, so each window's charge carries its
+own error and the difference shows up as I/Q phase. One degree of IF phase
+is 6.4 ps of window timing at 433.92 MHz.
+
+3 Fix
+=====
+
+Not made here, since the gain benches are shared by other rows. With a
+largest step of 5 ps the same deck reads -0.098 deg, in agreement with the
+gate lines, and took about 22 minutes against 14. The gain_mismatch bench
+needs a largest step of 5 ps (or a shorter one proven equal to it) before
+its figure can judge the I/Q phase of the drawn core.
