@@ -47,6 +47,13 @@ ground on both sides, so every node kept its capacitance.
      - 19.089
      - 19.119
 
+The gain bench itself (reltol 3e-3, the same step) read 1.03, 0.05 and
+0.25 deg at typical, slow_cold and fast_hot in the CI run of commit
+c6f1aa2, and 0.09, 2.27 and 0.06 deg on the circuit of commit 5b5c90a,
+whose only change is in the first two stages of lo_chain. The lo_window
+bench, with a 5 ps step, reads gate-line skews of -0.39, -0.30 and
+-0.34 ps on that circuit, that is 0.06 deg or less.
+
 2 Cause
 =======
 
