@@ -215,7 +215,9 @@ since the two decks hold different devices. At typical the window is
 
 The third gain_mismatch draw after the fix, rerun by hand with a largest
 step of 5 ps, reads 0.249 deg, with a gate-line skew of 1.55 ps of which
-lo_chain now gives 0.35 ps, in agreement with that skew. The 0.026 deg of
+lo_chain now gives 0.35 ps, in agreement with that skew. Before the fix
+the same draw with the same step read 0.314 deg with a skew of 2.00 ps, so
+the 2.49 deg of CI was almost all the step's error. The 0.026 deg of
 the bench itself lies within the error of its 50 ps step, which reaches
 about 1 deg on the extracted core.
 
