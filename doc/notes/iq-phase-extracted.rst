@@ -253,8 +253,9 @@ the drawn core in the note "Adjacent conduction windows overlapped".
 
 The stretch row iq_phase, which gates nothing, now reads 2.27 deg at
 slow_cold, where the gate lines show a skew of -0.30 ps (0.05 deg). The
-gain bench runs at reltol 3e-3 with the same 50 ps step, so this points
-to the bench's error rather than to the circuit. The scratch deck puts the LO path's supply
+gain bench runs at reltol 3e-3 with the same 50 ps step. Its slow_cold
+deck rerun by hand with a 5 ps step reads 0.175 deg (and 19.70 dB), so
+the 2.27 deg is the bench's error rather than the circuit's. The scratch deck puts the LO path's supply
 current up by 0.03 mA at typical (1.701 to 1.729 mA), about 0.05 mW.
 
 7 Status
