@@ -42,7 +42,12 @@ cqn if_qn 0 1p
 cready ready 0 10f
 
 .control
-tran 5p $&stop $&settle 50p
+* gain_mismatch sets a shorter largest step before including this deck
+if $?largest_step
+else
+  set largest_step = 50p
+end
+tran 5p $&stop $&settle $largest_step
 let out_i = v(if_ip) - v(if_in)
 let out_q = v(if_qp) - v(if_qn)
 set wr_vecnames

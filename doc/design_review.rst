@@ -223,8 +223,7 @@ and the measurements. Each row names the run that covers it.
        against 0.012 deg with no mismatch (signoff sim gain_mismatch
        --samples 3, circuit of commit 2069125, schematic core). With the
        extracted core and the new TIA stage the CI run of commit c6f1aa2
-       read 0.17, 0.22 and 2.49 deg, and the row stands in the pending
-       list (note "I/Q phase error of the extracted core").
+       read 0.17, 0.22 and 2.49 deg; see E5 for the cause and the fix.
    * - D6
      - The noise bench held only the I+ pair on, so the other input
        floated and most of the output noise was vcm and common-mode loop
@@ -390,3 +389,18 @@ that covers it.
        centred on ready; the ripple is printed as ripple_rms_mv.
      - function tests: a 25 mV and 10 mV ripple on settled outputs reads
        no error, 20 mV and 10 mV tails still read 5.73 and 2.87 mV.
+   * - E5
+     - iq_phase_mismatch read 2.49 deg in its third draw with the
+       extracted core. About 0.9 deg was the gain bench's 50 ps largest
+       step on the extracted core, the rest TIA mismatch and about
+       0.4 deg of LO window skew, most of it from the 1 um input stages
+       of lo_chain.
+     - medium
+     - lo_chain's NAND devices are 2 um and its first inverter 4/2,
+       which halves the chain's skew for 0.03 mA. gain_mismatch takes a
+       5 ps largest step.
+     - lo_window prints iq_skew_ps, with tests of both signs and both
+       orders. iq_phase_mismatch read 0.172, 0.065 and 0.026 deg with
+       the 50 ps step (signoff sim gain_mismatch --samples 3, commit
+       5b5c90a); the third draw read 0.249 deg with a 5 ps step (note
+       "I/Q phase error set by the gain bench's step").
