@@ -77,7 +77,7 @@ signoff: all layout
 	exit $$status
 
 # the exit status is kept for the target above, which reads it
-signoff-%:
+$(SIGNOFFS): signoff-%:
 	@echo "signoff run signoff/$*.toml"
 	@signoff run signoff/$*.toml; echo $$? >build/status/$*
 
