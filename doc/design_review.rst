@@ -313,7 +313,12 @@ and the measurements. Each row names the run that covers it.
        read 19.02 against 19.03 dB with the same hold offset and active
        power (scratch run of the new settings against the CI run of
        commit c6f1aa2); powerdown read 4.92 uA at fast_hot before and
-       after. CI prints the minutes of each bench.
+       after. CI prints the minutes of each bench. The clean-clone CI
+       run of commit 8678dcd took 54 minutes, still over the 45-minute
+       aim: its runs took 408 CPU minutes on the loaded machine (function
+       101, gain_mismatch 62 with its 5 ps step, trim 48, hold 46,
+       trim_lo 45, powerdown 37, gain 29), so the cores stayed busy to
+       the end. Open.
 
 The lesser remarks of the same reading were handled as follows. The
 trim DAC's current sources are one device a unit, so each unit draws its

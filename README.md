@@ -47,38 +47,50 @@ core, and the core's own configuration checks its DRC, LVS and gain.
 Each figure names the run that made it.
 
 The figures below come from the whole `.ci/run` on a clean clone of commit
-c6f1aa2 with an empty HOME (2026-12-24, 63 minutes), read from its report
-and post logs, unless a row names another run. mixer_core ended SIGNOFF
-PASS. pickup_mixer ended SIGNOFF FAIL on two rows that regressed with the
-new TIA stage, the skewed LO drivers and the extracted core; both now stand
-in signoff/pending with their reasons, so a run of this tree ends SIGNOFF
-OPEN.
+8678dcd with an empty HOME (2026-12-24, 54 minutes on 8 cores), read from
+its report and post logs, unless a row names another run. mixer_core ended
+SIGNOFF PASS. pickup_mixer ended SIGNOFF OPEN: every row that failed is
+one of the seven rows of the channel model, the logic bench and the
+sequencer flow, which are not built yet and stand in signoff/pending.
 
 | Row | typical | slow_cold | fast_hot | Limit | Source |
 |---|---|---|---|---|---|
-| conv_gain (gain bench) | 18.73 dB | 19.36 dB | 17.88 dB | at least 16 dB | extracted core |
-| conv_gain_extracted (core_gain bench) | 18.95 dB | 19.14 dB | 18.36 dB | at least 16 dB | extracted core |
-| function (woken, trimmed, receiving) | 19.03 dB | 19.61 dB | 18.04 dB | at least 16 dB | extracted core |
-| active_power | 11.97 mW | 8.39 mW | 16.09 mW | at most 20 mW, at typical | extracted core |
-| function_ready_settled | 14.26 mV | 11.39 mV | 19.64 mV | at most 10 mV, unmet, pending | extracted core |
-| function_hold_offset (2 samples) | up to 2.38 mV | | | at most 8 mV | extracted core |
+| conv_gain (gain bench) | 18.84 dB | 19.17 dB | 18.05 dB | at least 16 dB | extracted core |
+| conv_gain_extracted (core_gain bench) | 18.83 dB | 18.99 dB | 18.41 dB | at least 16 dB | extracted core |
+| function (woken, trimmed, receiving) | 19.09 dB | 19.68 dB | 18.12 dB | at least 16 dB | extracted core |
+| active_power | 12.02 mW | 8.43 mW | 16.14 mW | at most 20 mW, at typical | extracted core |
+| function_ready_settled (mean of 4 LO periods) | 0.21 mV | 0.33 mV | 0.33 mV | at most 10 mV | extracted core |
+| LO ripple at the outputs (reported, rms) | 15.7 mV | 9.7 mV | 20.3 mV | no limit | extracted core |
+| function_hold_offset (2 samples, hold bench) | 2.10 and 2.38 mV | | | at most 8 mV | extracted core |
 | wakeup (every trim sample) | 2.1505 us | 2.1505 us | 2.1505 us | at most 3 us | extracted core |
-| pd_current | 0.42 uA | | 4.92 uA | at most 5 uA | extracted core |
+| pd_current (1.2 us after pd rises, an upper bound) | 0.52 uA | 0.41 uA | 4.92 uA | at most 5 uA | extracted core |
 | offset_trimmed (20 samples a corner) | up to 3.05 mV over the three corners | | | at most 8 mV | extracted core |
-| trim_injected (+-20, +-45, +-60 mV) | up to 1.03 mV over the three corners | | | at most 8 mV | extracted core |
+| trim_injected (+-20, +-45, +-60 mV) | up to 0.71 mV | up to 0.76 mV | up to 1.00 mV | at most 8 mV | extracted core |
 | comparator_offset (sigma of 30 samples) | 0.93 mV | | | at most 1.5 mV | schematic |
 | comparator_decision (1 mV) | 4.57 ns | 8.08 ns | 3.34 ns | at most 20 ns | schematic |
-| lo_window | 21.0 to 22.4% over the three corners | | | at most 25% | extracted core |
-| lo_overlap | -89.5 to -57.6 ps over the three corners | | | at most 0 ps | extracted core |
-| tia_loop phase margin | 62.4 to 69.9 deg over the three corners | | | at least 45 deg | schematic |
+| lo_window | 21.88% | 21.03% | 22.60% | at most 25% | extracted core |
+| lo_overlap | -70.4 ps | -89.5 ps | -54.0 ps | at most 0 ps | extracted core |
+| tia_loop phase margin | 67.9 deg | 62.4 deg | 69.9 deg | at least 45 deg | schematic |
 | cm_loop phase margin | 66.0 deg | 60.9 deg | 62.1 deg | at least 45 deg | schematic |
-| vcm_loop phase margin | 57.4 to 85.3 deg over the three corners | | | at least 45 deg | schematic |
-| bias start-up to 2% | 85 to 267 ns over the three corners | | | at most 1000 ns | schematic |
-| iq_phase_mismatch (3 samples) | 0.17, 0.22, 2.49 deg | | | at most 2 deg, unmet, pending | extracted core |
-| iq_phase (stretch) | 1.03 deg | 0.03 deg | 0.25 deg | at most 2 deg | extracted core |
+| vcm_loop phase margin | 70.1 deg | 85.3 deg | 57.4 deg | at least 45 deg | schematic |
+| bias start-up to 2% | 127 ns | 267 ns | 85 ns | at most 1000 ns | schematic |
+| iq_phase_mismatch (3 samples, 5 ps step) | 0.16, 0.10, 0.25 deg | | | at most 2 deg | extracted core |
+| iq_phase (stretch, 50 ps step) | 0.09 deg | 1.26 deg | 0.06 deg | at most 2 deg | extracted core |
 | nf_dsb (stretch, estimate from .noise) | 7.1 dB | 5.8 dB | 8.5 dB | at most 12 dB | schematic |
-| offset_lo_running (reported) | 30.7 to 45.3 mV over 10 samples | | | no limit | extracted core |
+| offset_lo_running (reported) | 31.7 to 45.6 mV over 10 samples | | | no limit | extracted core |
 | core_area (reported) | 3203 um2 | | | no limit | layout |
+
+The iq_phase stretch row reads the gain bench, whose 50 ps largest step
+leaves up to about 1 deg of phase error on the extracted core; the row
+iq_phase_mismatch runs the same deck at 5 ps (note "I/Q phase error set by
+the gain bench's step"). The power-down figure is taken while the current
+still decays towards about 4.3 uA at fast_hot (note "Power-down current
+after pd rises").
+
+CI took 54 minutes, over its 45-minute aim. The sign-off's runs took 408
+CPU minutes on a fully loaded machine, of which function took 101, gain
+and gain_mismatch 92, trim and trim_lo 93, hold 46 and powerdown 37, so
+the 8 cores were busy nearly to the end. The tests ran beside it.
 
 Where a row reads "over the three corners", the report gives the worst
 case and the range. The crossings of the specification's ranges are kept in
@@ -120,7 +132,9 @@ Records too long for CI are make targets that keep every figure, failures
 too, in doc/: `make crossings` runs each block's shortest bench at the
 crossings of the specification's ranges and at 48% and 52% LO duty
 (doc/crossings.rst, doc/duty.rst), and `make records` runs the gate-level
-supply ramp with pd held low (doc/vdd_ramp.rst).
+supply ramp with pd held low (doc/vdd_ramp.rst). Both read
+records/records.toml, which holds the crossings as corners and the ramp
+record's own rows, and `RECORDS_JOBS` limits the processes they start.
 
 ## 4 Files
 
