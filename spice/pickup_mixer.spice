@@ -69,10 +69,10 @@ xrbias rf vcm vss sky130_fd_pr__res_high_po w=0.35 l=19.2
 * switches off in power-down: their wide PMOS would otherwise leak about
 * 18 uA at ff, 1.89 V, 105 C (op of the power-down state, per-block supplies).
 xlorail bias_en vlo vdd vss lo_rail
-xlo0   lo_0   bias_en lo0   vlo vss lo_chain
-xlo90  lo_90  bias_en lo90  vlo vss lo_chain
-xlo180 lo_180 bias_en lo180 vlo vss lo_chain
-xlo270 lo_270 bias_en lo270 vlo vss lo_chain
+xlo0   lo_0   lo_en   lo0   vlo vss lo_chain
+xlo90  lo_90  lo_en   lo90  vlo vss lo_chain
+xlo180 lo_180 lo_en   lo180 vlo vss lo_chain
+xlo270 lo_270 lo_en   lo270 vlo vss lo_chain
 
 xcore rf lo0 lo90 lo180 lo270 lo_en ip in qp qn vlo vss mixer_core
 
