@@ -403,7 +403,8 @@ that covers it.
      - medium
      - lo_chain's NAND devices are 2 um and its first inverter 4/2,
        which halves the chain's skew for 0.03 mA. gain_mismatch takes a
-       5 ps largest step.
+       10 ps largest step, within 0.01 deg and 0.02 dB of 5 ps on the
+       same draw (note "I/Q phase error set by the gain bench's step").
      - lo_window prints iq_skew_ps, with tests of both signs and both
        orders. iq_phase_mismatch read 0.172, 0.065 and 0.026 deg with
        the 50 ps step (signoff sim gain_mismatch --samples 3, commit

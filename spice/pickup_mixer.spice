@@ -69,6 +69,9 @@ xrbias rf vcm vss sky130_fd_pr__res_high_po w=0.35 l=19.2
 * switches off in power-down: their wide PMOS would otherwise leak about
 * 18 uA at ff, 1.89 V, 105 C (op of the power-down state, per-block supplies).
 xlorail bias_en vlo vdd vss lo_rail
+* The chains are enabled with the park's release, so the LO at the pins
+* does not switch them through the trim. Enabled by bias_en, their
+* toggling took 94% of the simulation time of a parked 1 us stretch.
 xlo0   lo_0   lo_en   lo0   vlo vss lo_chain
 xlo90  lo_90  lo_en   lo90  vlo vss lo_chain
 xlo180 lo_180 lo_en   lo180 vlo vss lo_chain

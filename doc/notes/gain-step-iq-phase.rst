@@ -71,5 +71,32 @@ is 6.4 ps of window timing at 433.92 MHz.
 Not made here, since the gain benches are shared by other rows. With a
 largest step of 5 ps the same deck reads -0.098 deg, in agreement with the
 gate lines, and took about 22 minutes against 14. The gain_mismatch bench
-needs a largest step of 5 ps (or a shorter one proven equal to it) before
+needs a largest step of 5 ps (or a longer one proven equal to it) before
 its figure can judge the I/Q phase of the drawn core.
+
+gain_mismatch took 5 ps and then 10 ps. The typical sample 1 draw of the
+CI run of commit 8678dcd, rerun from its own deck with the step changed,
+reads as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Largest step
+     - I/Q phase error
+     - Gain I / Q
+     - CPU time, loaded machine
+   * - 5 ps (CI run)
+     - 0.162 deg
+     - 18.99 / 18.96 dB
+     - about 1240 s
+   * - 10 ps
+     - 0.172 deg
+     - 18.98 / 18.94 dB
+     - 750 s
+   * - 20 ps
+     - 0.168 deg
+     - 18.88 / 18.82 dB
+     - 609 s
+
+The 10 ps step stays within 0.01 deg and 0.02 dB of 5 ps, while 20 ps
+loses 0.13 dB of gain, so gain_mismatch takes 10 ps.

@@ -30,7 +30,7 @@ The blocks are listed below.
 | Block | View | Function |
 |---|---|---|
 | lo_rail | xschem | hvt header and decap: the LO path's supply vlo, off in power-down |
-| lo_chain | xschem | LO input buffer, held by its first gate in power-down |
+| lo_chain | xschem | LO input buffer, held by its first gate until the park is released |
 | mixer_core | xschem, Magic | 8 series-pair switches and the 4 final LO drivers with park, drawn by layout/mixer_core.tcl |
 | tia | xschem | two-stage inverter-based TIA, Rf 2.2 kohm, Cf 4.45 pF, hold switches, CM loop |
 | trim_dac | xschem | signed 5-bit current DAC, half LSB added after the search |
