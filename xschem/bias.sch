@@ -306,30 +306,30 @@ C {devices/lab_pin.sym} 5850 230 0 0 {name=l180 sig_type=std_logic lab=r35}
 C {devices/lab_pin.sym} 5830 200 0 0 {name=l181 sig_type=std_logic lab=vss}
 T {unit} 5890 190 0 0 0.2 0.2 {}
 T {reference divider, 36 units of 10.4 kohm (4.8 uA), vref at 14 units (0.389 vdd) and ncas at 24} 600 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MRA W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1200 0 0 {name=MRA W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1230 0 0 {name=l269 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 620 1170 0 0 {name=l270 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 1200 0 0 {name=l271 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 620 1200 0 0 {name=l272 sig_type=std_logic lab=vdd}
-T {reset latch, q low while vdd is below the trip} 660 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1350 0 0 {name=MRB W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {reset latch, long so q prefers low at low supply} 660 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1350 0 0 {name=MRB W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 1320 0 0 {name=l273 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 620 1380 0 0 {name=l274 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 580 1350 0 0 {name=l275 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 620 1350 0 0 {name=l276 sig_type=std_logic lab=vss}
-T {reset latch} 660 1340 0 0 0.2 0.2 {}
+T {wide, holds q low while qb is up} 660 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1200 0 0 {name=MRC W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1230 0 0 {name=l277 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 920 1170 0 0 {name=l278 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=l279 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 920 1200 0 0 {name=l280 sig_type=std_logic lab=vdd}
 T {weak, MRS1 must overcome it at the trip} 960 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1350 0 0 {name=MRD W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1350 0 0 {name=MRD W=0.42 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 1320 0 0 {name=l281 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 920 1380 0 0 {name=l282 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 880 1350 0 0 {name=l283 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 920 1350 0 0 {name=l284 sig_type=std_logic lab=vss}
-T {reset latch} 960 1340 0 0 0.2 0.2 {}
+T {long, leaks less than MRC and MRH pull qb up} 960 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1200 0 0 {name=CR1 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1170 0 0 {name=l285 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 1200 1230 0 0 {name=l286 sig_type=std_logic lab=vss}
@@ -343,25 +343,25 @@ C {devices/lab_pin.sym} 1520 1170 0 0 {name=l289 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 1230 0 0 {name=l290 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 1480 1200 0 0 {name=l291 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1520 1200 0 0 {name=l292 sig_type=std_logic lab=vss}
-T {threshold diode, trip near 2 Vth (1.17 to 1.53 V)} 1560 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1350 0 0 {name=MRE1 W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {threshold diode, trip near 2 Vth (1.23 to 1.55 V)} 1560 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1350 0 0 {name=MRE1 W=0.42 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1320 0 0 {name=l293 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 1520 1380 0 0 {name=l294 sig_type=std_logic lab=dm}
 C {devices/lab_pin.sym} 1480 1350 0 0 {name=l295 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1520 1350 0 0 {name=l296 sig_type=std_logic lab=vss}
-T {detector load, off once tripped} 1560 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=MRE2 W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {detector load, lvt so it outleaks MRT and holds det low in weak inversion} 1560 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1500 0 0 {name=MRE2 W=0.42 L=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1520 1470 0 0 {name=l297 sig_type=std_logic lab=dm}
 C {devices/lab_pin.sym} 1520 1530 0 0 {name=l298 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1480 1500 0 0 {name=l299 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1520 1500 0 0 {name=l300 sig_type=std_logic lab=vss}
 T {second load device, one at L 20 is out of the ss model range} 1560 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1200 0 0 {name=MRH W=0.42 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 1200 0 0 {name=MRH W=1 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1230 0 0 {name=l301 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1820 1170 0 0 {name=l302 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l303 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 1820 1200 0 0 {name=l304 sig_type=std_logic lab=vdd}
-T {holds qb high while det is low, lvt wins over MRS leakage at ff 105 C} 1860 1190 0 0 0.2 0.2 {}
+T {holds qb high while det is low, 1 um so it outleaks MRS when hot} 1860 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 1050 0 0 {name=MRU W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 1080 0 0 {name=l305 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 1820 1020 0 0 {name=l306 sig_type=std_logic lab=vdd}
@@ -380,13 +380,13 @@ C {devices/lab_pin.sym} 1820 1530 0 0 {name=l314 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1780 1500 0 0 {name=l315 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 1820 1500 0 0 {name=l316 sig_type=std_logic lab=vss}
 T {stacked with MRS1 to cut its leakage when hot} 1860 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 1200 0 0 {name=MRP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1200 0 0 {name=MRP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1230 0 0 {name=l317 sig_type=std_logic lab=por_n}
 C {devices/lab_pin.sym} 2120 1170 0 0 {name=l318 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2080 1200 0 0 {name=l319 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 2120 1200 0 0 {name=l320 sig_type=std_logic lab=vdd}
-T {output inverter} 2160 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1350 0 0 {name=MRN W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {narrow, por_n low from 0.2 V} 2160 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1350 0 0 {name=MRN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 1320 0 0 {name=l321 sig_type=std_logic lab=por_n}
 C {devices/lab_pin.sym} 2120 1380 0 0 {name=l322 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2080 1350 0 0 {name=l323 sig_type=std_logic lab=qb}
