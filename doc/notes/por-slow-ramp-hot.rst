@@ -9,37 +9,71 @@ Power-on reset missed on a slow ramp at ss, 105 C
 1 What failed
 =============
 
-Once the start-up bench took its band from the designed current (note
-"Bias current at the crossings"), the crossing ss, 1.71 V, 105 C with
-the resistors and capacitors high still gave no figure::
+At the crossing ss, 1.71 V, 105 C with the resistors and capacitors high
+the start-up bench stopped with "por_n never low while vdd rises"::
 
     signoff sim records/records.toml startup --corner ss_hot_low --samples 0
 
-The post stopped with "por_n never low while vdd rises". On both 1 ms
-supply ramps por_n followed vdd from 0 V to the end (por_n over vdd at
-least 0.993 above 0.2 V), while on the 10 us ramps it went low from
-about 0.5 V and rose at 1.24 V. The other five crossings
-released por_n at 1.17 to 1.53 V on every ramp.
+On both 1 ms supply ramps por_n followed vdd to the end, while on the
+10 us ramps it was low from 0.2 V and released at 1.24 V.
 
 2 Cause
 =======
 
-A scratch copy of the 1 ms ramp at that crossing with a 50 ns step limit
-(the bench uses 0.5 us) showed the same, so the solver is not the
-cause. The reset latch starts with qb high through its capacitor to vdd,
-but on the 1 ms ramp qb rose to only 0.235 V at vdd = 0.34 V and then
-fell. The detector node det, lifted by the diode MRT and pulled down by
-the stacked devices MRE1 and MRE2 whose gate is qb, followed vdd and
-set the latch at vdd = 0.44 V. With qb below half the supply all the
-way up, the output inverter never drove por_n low. The coupling current
-of the capacitor on a 1 ms ramp is a hundredth of that on a 10 us ramp,
-and at 105 C the leakage of the latch and the diode wins against it.
+The reset latch relied on its 100 fF capacitors to start in the reset
+state. On a 1 ms ramp their coupling current is about 0.2 pA and loses
+against hot leakage. In weak inversion the diode MRT (4 / 1) outleaked
+the detector load MRE1 and MRE2 (two 0.42 / 8), so det sat near half of
+vdd instead of near 0 V. The wide setting devices MRS1 and MRS2 then
+outleaked the hold devices of qb, qb fell to 0.24 V at vdd = 0.34 V,
+the load turned off and the latch set at 0.44 V. A scratch ramp of the
+reset alone at that corner gave the same.
 
-3 Status
-========
+3 Fix
+=====
 
-Not mended: the reset latch is part of the bias schematic, and a change
-there has to keep every row that the bias feeds. Without a power-on
-reset on a slow ramp the sequencer relies on pd being high while vdd
-rises, as the datasheet's wake-up procedure asks. The crossing stays on
-the pending list.
+The reset now prefers its reset state from the supply level alone:
+
+- The detector load is nfet_01v8_lvt. Its lower threshold lets it
+  outleak MRT in weak inversion, so det stays low, while the trip moves
+  by only the small share of the load's threshold in det.
+- MRH is 1 / 2, so it outleaks MRS1 and MRS2 when hot.
+- MRD (qb pull-down) and MRA (q pull-up) are 0.42 / 2 and MRB is 1 / 0.5,
+  so the latch leans to q low and qb high before it has gain.
+- The output inverter is 0.42 / 0.15 up and 1 / 0.15 down, so por_n is
+  low from about 0.2 V.
+
+4 Results
+=========
+
+The start-up bench at every crossing and at the three sign-off corners
+was run on the circuit of commit b10d38d (branch por)::
+
+    signoff sim records/records.toml startup --samples 0 -j 3
+
+The table gives the supply at which por_n was released on each ramp
+(en low and en high agree within 1 mV) and the start-up settle time.
+
+============================ ========== ========= ===========
+Corner                       10 us ramp 1 ms ramp settle (ns)
+============================ ========== ========= ===========
+typical                      1.424 V    1.396 V   127.2
+slow_cold                    1.564 V    1.536 V   266.9
+fast_hot                     1.284 V    1.256 V   85.0
+ss_hot_low                   1.308 V    1.270 V   183.2
+ff_cold_high                 1.525 V    1.505 V   101.7
+ff_hot_low                   1.283 V    1.256 V   105.9
+tt_hot_low                   1.297 V    1.266 V   137.7
+ss_cold_passives_low         1.562 V    1.536 V   184.2
+ff_hot_passives_high         1.287 V    1.256 V   99.6
+============================ ========== ========= ===========
+
+A scratch deck of the reset alone, with the same sizes, ramped the
+supply over 10 us, 1 ms and 10 ms and once with a 1 ms stall at 0.9 V.
+por_n was low from 0.20 to 0.26 V up to the trip on every ramp at each
+corner above and at ss 1.89 V 105 C and ff 1.89 V -40 C, and released at
+1.27 V (ss, 105 C) and 1.50 V (ff, -40 C) on the 10 ms ramps. The
+released reset drew 2.5 nA at fast_hot in that deck.
+
+Not run: mismatch samples of the reset, and the power-down operating
+point of the whole bias cell at fast_hot.
