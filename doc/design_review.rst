@@ -363,15 +363,24 @@ that covers it.
        than 50% from 10 uA fails.
      - startup tests: 7.4 uA against 7.4 uA designed reads 800 ns,
        10 uA against 7.4 uA fails, an off-state operating point fails.
-       Crossings record, start-up section: 99.6 to 184.2 ns at five
-       crossings.
+       Crossings record, start-up section: 99.6 to 184.2 ns at the six
+       crossings (make crossings, circuit of commit a19f3ff).
    * - E2
      - On a 1 ms supply ramp at ss, 1.71 V, 105 C with the passives
        high, por_n follows vdd and never asserts; the reset latch sets
        at 0.44 V.
      - medium
-     - Open: the reset latch of the bias cell is to be changed.
-     - startup at the crossings (make crossings); listed as pending.
+     - The detector load is nfet_01v8_lvt, so it outleaks the diode in
+       weak inversion and the detector stays low; qb's hold device is
+       1 / 2; the latch leans to its reset state (q pull-up and qb
+       pull-down 0.42 / 2, q pull-down 1 / 0.5); the output pulls down
+       harder (note "Power-on reset missed on a slow ramp at ss,
+       105 C").
+     - startup at the three corners and six crossings (signoff sim
+       records/records.toml startup, commit b10d38d): por_n low on
+       every ramp, released at 1.256 to 1.564 V. A scratch deck of the
+       reset alone with 20 mismatch seeds at eleven corners: low from
+       at most 0.35 V on every ramp, released at 1.245 to 1.567 V.
    * - E3
      - After the pd pulse of the supply-ramp record the step counter
        skipped ahead (ready after 26 or 33 cycles at typical, never at

@@ -38,3 +38,9 @@ stacked setting devices at low supply at every corner. Once set, a PMOS
 lifts the detector node to vdd, so neither the hold device nor the diode
 carries current. The threshold is 1.34 to 1.37 V at typical, 1.50 to
 1.53 V at slow_cold and 1.17 to 1.21 V at fast_hot.
+
+This fix missed the slow ramp at ss, 1.71 V, 105 C. The detector load
+became nfet_01v8_lvt and the latch was resized (note "Power-on reset
+missed on a slow ramp at ss, 105 C"); the reset now releases between
+1.256 and 1.564 V at the sign-off corners and crossings (startup,
+commit b10d38d).

@@ -75,5 +75,16 @@ corner above and at ss 1.89 V 105 C and ff 1.89 V -40 C, and released at
 1.27 V (ss, 105 C) and 1.50 V (ff, -40 C) on the 10 ms ramps. The
 released reset drew 2.5 nA at fast_hot in that deck.
 
-Not run: mismatch samples of the reset, and the power-down operating
-point of the whole bias cell at fast_hot.
+The same scratch deck was then run with the kit's mismatch switched on
+(MC_MM_SWITCH = 1), seeds 1 to 20, on the 10 us and 1 ms ramps and the
+1 ms stall at 0.9 V, at each of the eleven corners above (660 runs,
+a scratch run of 2026-12-24, not in the repository). por_n was low on
+every ramp from at most 0.35 V (ff at 105 C, 10 us ramp; at most
+0.29 V elsewhere) up to the trip, and stayed low through every stall. The trip
+moved by at most 19 mV between seeds at one corner; over all corners
+and seeds it lay between 1.245 V (fast_hot and ff_hot_low, 1 ms ramp)
+and 1.567 V (slow_cold, 10 us ramp). The released reset drew at most
+2.97 nA (ff at 105 C).
+
+Not run: the power-down operating point of the whole bias cell at
+fast_hot with the new reset.
