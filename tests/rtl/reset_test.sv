@@ -71,6 +71,7 @@ module reset_test;
         check("por_n wakes", second[0] === 1'b1, show(second));
 
         $display("unknown outputs over the run: %0d (pd), %0d (por_n)", unknown_pd, unknown_por);
+        $display("reset_unknowns = %0d", unknown_pd + unknown_por);
         check("no unknown output after pd reset", unknown_pd == 0, $sformatf("%0d", unknown_pd));
         check("no unknown output after por_n reset", unknown_por == 0, $sformatf("%0d", unknown_por));
         finish();
