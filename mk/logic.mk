@@ -36,3 +36,4 @@ $(LOGIC)/sequencer_gates.spice: $(LOGIC)/sequencer_gates.blif scripts/gates_to_s
 # ------------------------------------------------------------------
 test-rtl: logic
 	tclsh tests/rtl/run.tcl
+	tclsh tests/logic/logic.test
