@@ -3,12 +3,7 @@
 // ------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-// The latch looks at in_v on the rising edge of cmp_clk and its SR latch
-// takes the decision decision_ns later, which is the comparator bench's
-// typical figure for 1 mV. The SR latch holds while cmp_clk is low, and
-// a clock that falls before the decision leaves it as it was. An input
-// exactly at the trip point leaves the StrongARM unresolved, so the SR
-// latch keeps its last state, as in the circuit.
+// decision_ns is the comparator bench's typical figure for 1 mV
 module comparator_model #(
     parameter real offset_v    = 0.0,
     parameter real decision_ns = 4.57
@@ -23,6 +18,10 @@ module comparator_model #(
     // power-up state of the SR latch
     initial decision = 1'bx;
 
+    // The SR latch holds while cmp_clk is low, so a clock that falls
+    // before the decision leaves it as it was. An input exactly at the
+    // trip point leaves the StrongARM unresolved, and the SR latch then
+    // keeps its last state too.
     always @(posedge cmp_clk) begin
         difference = in_v - offset_v;
         #(decision_ns);
