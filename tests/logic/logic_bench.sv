@@ -67,8 +67,10 @@ module logic_bench;
         .offset_v(offset_q_v), .dac_a(dac_q_a), .out_v(out_q_v)
     );
 
-    comparator_model comparator_i (.cmp_clk(cmp_clk), .in_v(out_i_v), .decision(cmp_i));
-    comparator_model comparator_q (.cmp_clk(cmp_clk), .in_v(out_q_v), .decision(cmp_q));
+    // Comparator offsets of opposite sign, 0.2 LSB each, move no code of
+    // the table below.
+    comparator_model #(.offset_v( 0.4e-3)) comparator_i (.cmp_clk(cmp_clk), .in_v(out_i_v), .decision(cmp_i));
+    comparator_model #(.offset_v(-0.4e-3)) comparator_q (.cmp_clk(cmp_clk), .in_v(out_q_v), .decision(cmp_q));
 
     // ------------------------------------------------------------------
     // Probe channel and comparator
