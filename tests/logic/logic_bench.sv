@@ -262,13 +262,19 @@ module logic_bench;
     // ------------------------------------------------------------------
     // Wake-up
     // ------------------------------------------------------------------
+    // The residual is read two cycles after the final code, while the LO
+    // is still parked, as the offset rows read it.
+    localparam int RESIDUAL_EDGE = 32;
+
     // A wake-up with stop_edge at 0 or more asserts pd after that rising
     // edge since pd fell, a quarter period later while clk is high or three
     // quarters later while it is low, and checks the reset.
     task automatic wake(input string name, input real offset_i_lsb, input real offset_q_lsb,
                         input logic [5:0] code_i, input logic [5:0] code_q,
                         input int stop_edge = -1, input bit stop_high = 1'b1);
-        int last_edge = stop_edge < 0 ? 40 : stop_edge;
+        int  last_edge  = stop_edge < 0 ? 40 : stop_edge;
+        real residual_i = 0.0;
+        real residual_q = 0.0;
         offset_i_v = offset_i_lsb * lsb_v;
         offset_q_v = offset_q_lsb * lsb_v;
         power_down(2);
@@ -280,11 +286,13 @@ module logic_bench;
             next_sample();
             check($sformatf("%s, edge %0d", name, edge_number), outputs === expected(edge_number, code_i, code_q),
                   $sformatf("got %s, expected %s", show(outputs), show(expected(edge_number, code_i, code_q))));
+            if (edge_number == RESIDUAL_EDGE) begin
+                residual_i = out_i_v / lsb_v;
+                residual_q = out_q_v / lsb_v;
+            end
         end
 
         if (stop_edge < 0) begin
-            real residual_i = out_i_v / lsb_v;
-            real residual_q = out_q_v / lsb_v;
             $display("%s: offsets %+.2f and %+.2f LSB, codes I %b Q %b, residuals %+.3f and %+.3f LSB",
                      name, offset_i_lsb, offset_q_lsb, ti, tq, residual_i, residual_q);
             check({name, ", I residual"}, near(residual_i, residual(offset_i_lsb, code_i), 0.05),
