@@ -12,7 +12,7 @@ module logic_bench;
     localparam real WATCHDOG   = 5e6;
     localparam int  SHOWN      = 40;
 
-    // designed trim step at the TIA output and the transimpedance
+    // designed trim step at the TIA output, transimpedance and DAC unit
     localparam real DESIGN_LSB_V  = 2e-3;
     localparam real DESIGN_OHM    = 2200;
     localparam real DESIGN_UNIT_A = 10e-6 / 22;
@@ -156,7 +156,7 @@ module logic_bench;
     endtask
 
     // code applied after rising edge number edge_number since pd fell,
-    // for a search that ends on code final
+    // for a search that ends on final_code
     function automatic logic [5:0] code_at(input int edge_number, input logic [5:0] final_code);
         int step;
         logic [4:0] above;
