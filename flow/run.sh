@@ -1,0 +1,44 @@
+#!/bin/sh
+# ------------------------------------------------------------------
+# run.sh   sequencer through the stock flow, with its figures
+# ------------------------------------------------------------------
+set -u
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=${SIGNOFF_DIR:-$root/build/flow}/orfs
+results=$work/results/sky130hd/sequencer/base
+reports=$work/reports/sky130hd/sequencer/base
+
+fail() {
+    echo "flow: $1" >&2
+    exit 1
+}
+
+orfs() {
+    make -f "${FLOW_HOME:?FLOW_HOME is not set}/Makefile" \
+        DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 "$@"
+}
+
+# ------------------------------------------------------------------
+# Flow
+# ------------------------------------------------------------------
+rm -rf "$work"
+mkdir -p "$work"
+cd "$work" || fail "cannot enter $work"
+
+orfs >flow.log 2>&1 || { tail -n 30 flow.log >&2; fail "the flow stopped, see $work/flow.log"; }
+test -s "$results/6_final.odb" || fail "the flow wrote no 6_final.odb"
+
+# ------------------------------------------------------------------
+# Final reports, one corner a session
+# ------------------------------------------------------------------
+for corner in slow fast; do
+    name=$(echo "$corner" | tr a-z A-Z)_LIB_FILES
+    liberty=$(orfs -s "print-$name" 2>/dev/null | sed -n "s/^$name: //p")
+    test -f "$liberty" || fail "config.mk gives no single Liberty file in $name"
+    RESULTS=$results REPORTS=$reports CORNER=$corner LIBERTY=$liberty \
+        openroad -exit -no_init -threads 2 "$root/flow/report.tcl" >"report_$corner.log" 2>&1 \
+        || { tail -n 20 "report_$corner.log" >&2; fail "the $corner report stopped, see $work/report_$corner.log"; }
+done
+
+tclsh "$root/flow/figures.tcl" "$reports"
