@@ -15,13 +15,14 @@ fail() {
 }
 
 orfs() {
-    make -f "${FLOW_HOME:?FLOW_HOME is not set}/Makefile" \
+    make -f "$FLOW_HOME/Makefile" \
         DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 "$@"
 }
 
 # ------------------------------------------------------------------
 # Flow
 # ------------------------------------------------------------------
+test -f "${FLOW_HOME:-}/Makefile" || fail "FLOW_HOME does not hold the flow's Makefile"
 rm -rf "$work"
 mkdir -p "$work"
 cd "$work" || fail "cannot enter $work"
