@@ -14,6 +14,7 @@ export PLATFORM        = sky130hd
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES      = $(abspath $(SEQUENCER_FLOW)../rtl/sequencer.sv)
 export SDC_FILE           = $(SEQUENCER_FLOW)constraint.sdc
+export SEQUENCER_SDC      = $(SEQUENCER_FLOW)constraint.sdc
 
 # ------------------------------------------------------------------
 # Corners
@@ -32,6 +33,13 @@ export CORE_UTILIZATION  = 35
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.55
+
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(SEQUENCER_FLOW)post_cts.tcl
+
+export PRE_DETAIL_PLACE_TCL = $(SEQUENCER_FLOW)pad_ties.tcl
+export PRE_CTS_TCL          = $(SEQUENCER_FLOW)pad_ties.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(SEQUENCER_FLOW)pad_ties.tcl
 
 export HOLD_SLACK_MARGIN  = 0.2
 export SETUP_SLACK_MARGIN = 0.2

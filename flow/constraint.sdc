@@ -27,6 +27,11 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__and2_1 -pin X [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2  -pin X [get_ports {pd por_n cmp_i cmp_q}]
 set_load $port_load [all_outputs]
 
+# Port delays count from the mean clock arrival at the registers once
+# the tree is built, and from the clock port before it.
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival clk]
+
 # ------------------------------------------------------------------
 # Comparator decisions
 # ------------------------------------------------------------------
@@ -34,8 +39,8 @@ set_load $port_load [all_outputs]
 # latest arrival of cmp_clk plus the comparator bench's slowest decision
 # (8.1 ns at slow_cold) rounded up. The early figure is its fastest
 # decision (3.3 ns at fast_hot) rounded down.
-set_input_delay -clock clk -max [expr {$output_arrival + $decision_max}] [get_ports {cmp_i cmp_q}]
-set_input_delay -clock clk -min $decision_min [get_ports {cmp_i cmp_q}]
+set_input_delay {*}$outside -max [expr {$output_arrival + $decision_max}] [get_ports {cmp_i cmp_q}]
+set_input_delay {*}$outside -min $decision_min [get_ports {cmp_i cmp_q}]
 
 # ------------------------------------------------------------------
 # Enables and trim code
@@ -43,15 +48,15 @@ set_input_delay -clock clk -min $decision_min [get_ports {cmp_i cmp_q}]
 # Every output must arrive within a fifth of the period after the edge,
 # so the DAC and the TIAs keep the rest of it to settle before the next
 # comparison.
-set_output_delay -clock clk -max [expr {$period - $output_arrival}] [all_outputs]
-set_output_delay -clock clk -min 0.0 [all_outputs]
+set_output_delay {*}$outside -max [expr {$period - $output_arrival}] [all_outputs]
+set_output_delay {*}$outside -min 0.0 [all_outputs]
 
 # ------------------------------------------------------------------
 # Asynchronous inputs
 # ------------------------------------------------------------------
 # pd and por_n clear the synchroniser directly and are released through
 # it, so they carry a bound on their delay and no hold check.
-set_input_delay -clock clk 0.0 [get_ports {pd por_n}]
+set_input_delay {*}$outside 0.0 [get_ports {pd por_n}]
 set_max_delay $reset_delay -ignore_clock_latency -from [get_ports {pd por_n}]
 set_false_path -hold -from [get_ports {pd por_n}]
 

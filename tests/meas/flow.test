@@ -49,8 +49,8 @@ proc edited {report pattern replacement} {
 test flow-known "a clean route, setup worst at slow, hold worst at fast" -body {
     set figures [flow::figures $cases/known]
     list [dict get $figures route_violations] \
-         [near [dict get $figures setup_slack_ns] 7.9776 1e-4] \
-         [near [dict get $figures hold_slack_ns] 0.2719 1e-4]
+         [near [dict get $figures setup_slack_ns] 8.6376 1e-4] \
+         [near [dict get $figures hold_slack_ns] 0.2691 1e-4]
 } -result {0 1 1}
 
 test flow-swapped "corners exchanged, the same worst slacks" -body {
@@ -60,15 +60,15 @@ test flow-swapped "corners exchanged, the same worst slacks" -body {
         final_hold_slow.rpt  [text_of $cases/known/final_hold_fast.rpt] \
         final_hold_fast.rpt  [text_of $cases/known/final_hold_slow.rpt]]
     set figures [flow::figures $folder]
-    list [near [dict get $figures setup_slack_ns] 7.9776 1e-4] \
-         [near [dict get $figures hold_slack_ns] 0.2719 1e-4]
+    list [near [dict get $figures setup_slack_ns] 8.6376 1e-4] \
+         [near [dict get $figures hold_slack_ns] 0.2691 1e-4]
 } -result {1 1}
 
 test flow-groups "the least of the path groups, wherever it stands" -body {
-    list [near [flow::slack $cases/known/final_setup_slow.rpt] 7.9776 1e-4] \
-         [near [flow::slack $cases/known/final_setup_fast.rpt] 9.8317 1e-4] \
-         [near [flow::slack $cases/known/final_hold_slow.rpt] 1.0072 1e-4] \
-         [near [flow::slack $cases/known/final_hold_fast.rpt] 0.2719 1e-4]
+    list [near [flow::slack $cases/known/final_setup_slow.rpt] 8.6376 1e-4] \
+         [near [flow::slack $cases/known/final_setup_fast.rpt] 9.5360 1e-4] \
+         [near [flow::slack $cases/known/final_hold_slow.rpt] 1.0068 1e-4] \
+         [near [flow::slack $cases/known/final_hold_fast.rpt] 0.2691 1e-4]
 } -result {1 1 1 1}
 
 # ------------------------------------------------------------------
@@ -77,15 +77,15 @@ test flow-groups "the least of the path groups, wherever it stands" -body {
 test flow-setup-miss "a 10 ns clock at slow gives the negative setup slack" -body {
     set folder [reports setup_miss final_setup_slow.rpt [text_of $cases/tight_setup_slow.rpt]]
     set figures [flow::figures $folder]
-    list [near [dict get $figures setup_slack_ns] -44.5224 1e-4] \
-         [near [dict get $figures hold_slack_ns] 0.2719 1e-4]
+    list [near [dict get $figures setup_slack_ns] -43.6583 1e-4] \
+         [near [dict get $figures hold_slack_ns] 0.2691 1e-4]
 } -result {1 1}
 
 test flow-hold-miss "early comparator decisions at fast give the negative hold slack" -body {
     set folder [reports hold_miss final_hold_fast.rpt [text_of $cases/tight_hold_fast.rpt]]
     set figures [flow::figures $folder]
-    list [near [dict get $figures setup_slack_ns] 7.9776 1e-4] \
-         [near [dict get $figures hold_slack_ns] -2.1239 1e-4]
+    list [near [dict get $figures setup_slack_ns] 8.6376 1e-4] \
+         [near [dict get $figures hold_slack_ns] -1.8558 1e-4]
 } -result {1 1}
 
 test flow-drc "markers of both DRC reports, antenna nets and open nets add up" -body {
@@ -94,7 +94,7 @@ test flow-drc "markers of both DRC reports, antenna nets and open nets add up" -
          [flow::violations [reports drc_final final_drc.rpt $moved]] \
          [flow::violations [reports drc_route 5_route_drc.rpt $moved]] \
          [flow::violations [reports drc_counts final_route.rpt "antenna_nets = 2\nopen_nets = 1"]]
-} -result {8 8 8 3}
+} -result {9 9 9 3}
 
 # ------------------------------------------------------------------
 # Broken reports
@@ -117,18 +117,18 @@ test flow-no-paths "a report with no paths fails" -body {
 
 test flow-garbled-slack "a word in place of a slack fails" -body {
     flow::figures [reports garbled final_setup_fast.rpt \
-        [edited final_setup_fast.rpt {9\.8317} {9.8x17}]]
-} -returnCodes error -match glob -result "*slack '9.8x17' is not a number"
+        [edited final_setup_fast.rpt {9\.5360} {9.5x60}]]
+} -returnCodes error -match glob -result "*slack '9.5x60' is not a number"
 
 test flow-garbled-word "a slack line with a garbled word fails" -body {
     flow::figures [reports garbled_word final_hold_fast.rpt \
-        [edited final_hold_fast.rpt {0\.2719   slack} {0.2719   slak}]]
+        [edited final_hold_fast.rpt {0\.2691   slack} {0.2691   slak}]]
 } -returnCodes error -match glob -result "*2 paths but 1 slacks*"
 
 test flow-sign "a slack whose sign disagrees with its verdict fails" -body {
     flow::figures [reports sign final_setup_slow.rpt \
-        [edited final_setup_slow.rpt {7\.9776   slack \(MET\)} {7.9776   slack (VIOLATED)}]]
-} -returnCodes error -match glob -result "*slack 7.9776 is marked VIOLATED"
+        [edited final_setup_slow.rpt {8\.6376   slack \(MET\)} {8.6376   slack (VIOLATED)}]]
+} -returnCodes error -match glob -result "*slack 8.6376 is marked VIOLATED"
 
 test flow-truncated "a report cut inside its last path fails" -body {
     set lines [split [text_of $cases/known/final_setup_slow.rpt] "\n"]
@@ -154,7 +154,7 @@ test flow-garbled-count "a count that is not a whole number fails" -body {
 # ------------------------------------------------------------------
 test flow-main "the script prints the three figures" -body {
     exec [info nameofexecutable] [file join $root flow figures.tcl] $cases/known
-} -result "route_violations = 0\nsetup_slack_ns = 7.9776\nhold_slack_ns = 0.2719"
+} -result "route_violations = 0\nsetup_slack_ns = 8.6376\nhold_slack_ns = 0.2691"
 
 test flow-main-missing "the script exits non-zero on a missing folder" -body {
     list [catch {exec [info nameofexecutable] [file join $root flow figures.tcl] $cases/absent 2>@1} message] $message

@@ -4,11 +4,11 @@
 # Generates flow test records, run by make_flow.sh in the folder of a
 # finished flow, one session a corner (CORNER slow, then fast):
 #   tight_setup_slow.rpt  slow corner with the clock at 10 ns, so the
-#                         comparator inputs and the outputs miss setup
+#                         outputs miss setup
 #   no_paths.rpt          fast corner, report_checks with no constraint
 #   tight_hold_fast.rpt   fast corner with the comparator decisions
-#                         allowed 2 ns before the edge, so the trim
-#                         registers miss hold
+#                         allowed 2 ns before the edge, so the sign
+#                         register of the Q trim misses hold
 #   moved_drc.rpt         DRC of the final layout with one register
 #                         moved by 0.46 um over its routed pins
 set cases   $::env(CASES)
