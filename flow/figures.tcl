@@ -94,6 +94,20 @@ proc flow::markers {path} {
     return $count
 }
 
+# A KLayout report database lists each DRC fault as an item.
+proc flow::items {path} {
+    set text [flow::read_report $path]
+    if {![regexp {^<\?xml[^>]*>\s*<report-database>} $text] || ![regexp {</report-database>\s*$} $text]} {
+        error "flow report $path: not a whole KLayout report database"
+    }
+    set opened [regexp -all {<item>} $text]
+    set closed [regexp -all {</item>} $text]
+    if {$opened != $closed} {
+        error "flow report $path: $opened items opened but $closed closed"
+    }
+    return $opened
+}
+
 # "name = count" lines written by report.tcl
 proc flow::counts {path names} {
     set text [flow::read_report $path]
@@ -115,12 +129,14 @@ proc flow::counts {path names} {
     return $found
 }
 
-# DRC markers after detailed route and on the final database, antenna
-# violations and open nets, all added together
+# DRC markers after detailed route and on the final database, faults
+# of the KLayout deck on the GDS, antenna violations and open nets, all
+# added together
 proc flow::violations {folder} {
     set route [flow::counts [file join $folder final_route.rpt] {antenna_nets open_nets}]
     expr {[flow::markers [file join $folder 5_route_drc.rpt]] \
         + [flow::markers [file join $folder final_drc.rpt]] \
+        + [flow::items [file join $folder 6_drc.lyrdb]] \
         + [dict get $route antenna_nets] + [dict get $route open_nets]}
 }
 

@@ -30,6 +30,8 @@ cd "$work" || fail "cannot enter $work"
 orfs >flow.log 2>&1 || { tail -n 30 flow.log >&2; fail "the flow stopped, see $work/flow.log"; }
 test -s "$results/6_final.odb" || fail "the flow wrote no 6_final.odb"
 
+orfs drc >drc.log 2>&1 || { tail -n 30 drc.log >&2; fail "the KLayout DRC stopped, see $work/drc.log"; }
+
 # ------------------------------------------------------------------
 # Final reports, one corner a session
 # ------------------------------------------------------------------

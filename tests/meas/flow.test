@@ -96,6 +96,11 @@ test flow-drc "markers of both DRC reports, antenna nets and open nets add up" -
          [flow::violations [reports drc_counts final_route.rpt "antenna_nets = 2\nopen_nets = 1"]]
 } -result {9 9 9 3}
 
+test flow-klayout "faults of the KLayout deck count" -body {
+    list [flow::items $cases/known/6_drc.lyrdb] [flow::items $cases/narrow_drc.lyrdb] \
+         [flow::violations [reports klayout 6_drc.lyrdb [text_of $cases/narrow_drc.lyrdb]]]
+} -result {0 4 4}
+
 # ------------------------------------------------------------------
 # Broken reports
 # ------------------------------------------------------------------
@@ -106,6 +111,10 @@ test flow-missing "a missing slack report fails" -body {
 test flow-missing-drc "a missing router DRC report fails" -body {
     flow::figures [reports missing_drc 5_route_drc.rpt absent]
 } -returnCodes error -match glob -result "*5_route_drc.rpt: missing"
+
+test flow-missing-klayout "a missing KLayout report fails" -body {
+    flow::figures [reports missing_klayout 6_drc.lyrdb absent]
+} -returnCodes error -match glob -result "*6_drc.lyrdb: missing"
 
 test flow-missing-count "a route report without the open nets fails" -body {
     flow::figures [reports missing_count final_route.rpt "antenna_nets = 0"]
@@ -144,6 +153,18 @@ test flow-cut-drc "a DRC report cut after a marker's sources fails" -body {
     set lines [split [text_of $cases/moved_drc.rpt] "\n"]
     flow::violations [reports cut_drc final_drc.rpt [join [lrange $lines 0 4] "\n"]]
 } -returnCodes error -match glob -result "*marker at line 4 has no box"
+
+test flow-cut-klayout "a KLayout report cut inside an item fails" -body {
+    set text [text_of $cases/narrow_drc.lyrdb]
+    set cut [string first "</item>" $text [expr {[string first "<item>" $text] + 1}]]
+    flow::items [makeFile [string range $text 0 [expr {$cut - 1}]] cut.lyrdb]
+} -returnCodes error -match glob -result "*not a whole KLayout report database"
+
+test flow-open-klayout "a KLayout report with an item left open fails" -body {
+    set text [text_of $cases/narrow_drc.lyrdb]
+    set text [string replace $text [string first "</item>" $text] [expr {[string first "</item>" $text] + 6}] ""]
+    flow::items [makeFile $text open.lyrdb]
+} -returnCodes error -match glob -result "*4 items opened but 3 closed"
 
 test flow-garbled-count "a count that is not a whole number fails" -body {
     flow::violations [reports garbled_count final_route.rpt "antenna_nets = two\nopen_nets = 0"]
