@@ -4,6 +4,9 @@
 # ------------------------------------------------------------------
 set -u
 
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/flow}/orfs
 results=$work/results/sky130hd/sequencer/base
@@ -22,7 +25,7 @@ orfs() {
 # ------------------------------------------------------------------
 # Flow
 # ------------------------------------------------------------------
-test -f "${FLOW_HOME:-}/Makefile" || fail "FLOW_HOME does not hold the flow's Makefile"
+test -f "$FLOW_HOME/Makefile" || fail "FLOW_HOME does not hold the flow's Makefile"
 rm -rf "$work"
 mkdir -p "$work"
 cd "$work" || fail "cannot enter $work"
