@@ -15,7 +15,7 @@ SIGNOFFS := $(CONFIGS:signoff/%.toml=signoff-%)
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUTS  := build/layout/mixer_core.gds
 
-.PHONY: all netlist logic layout test test-meas test-rtl signoff $(SIGNOFFS) minutes crossings records clean
+.PHONY: all netlist logic layout test test-meas test-rtl signoff $(SIGNOFFS) minutes crossings records compression clean
 
 all: netlist logic
 
@@ -90,6 +90,9 @@ crossings: all layout
 
 records: all layout
 	tclsh scripts/records.tcl ramp doc/vdd_ramp.rst
+
+compression: all layout
+	tclsh scripts/compression.tcl doc/compression.rst
 
 clean:
 	rm -rf build
