@@ -305,8 +305,12 @@ proc model::run_deck {name folder substitutions} {
     puts -nonewline $handle $text
     close $handle
 
+    # ngspice writes its records in its working folder
     set log [file join $folder $name.log]
+    set here [pwd]
+    cd $folder
     set status [catch {exec ngspice -b $deck >$log 2>@1} message]
+    cd $here
     set handle [open $log r]
     set output [read $handle]
     close $handle

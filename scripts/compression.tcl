@@ -7,7 +7,7 @@
 
 set config     signoff/pickup_mixer.toml
 set corners    {typical slow_cold fast_hot}
-set amplitudes {0.01 0.05 0.07 0.085 0.1}
+set amplitudes {0.01 0.05 0.1 0.14 0.18 0.22}
 set row_limit  -18.0
 set aim        -17.0
 set source_ohm 50.0
