@@ -112,7 +112,7 @@ module channel #(
     assign running   = bias_en && lo_en;
     assign receiving = running && !hold;
 
-    always @* begin
+    always_comb begin
         real zr, zi;
         transimpedance(if_hz < 0.0 ? -if_hz : if_hz, running, zr, zi);
         tone_volts_per_volt = conversion_factor(window) / path_ohm() * $sqrt(zr * zr + zi * zi);
