@@ -419,3 +419,83 @@ that covers it.
        the 50 ps step (signoff sim gain_mismatch --samples 3, commit
        5b5c90a); the third draw read 0.249 deg with a 5 ps step (note
        "I/Q phase error set by the gain bench's step").
+
+4 Findings of the model, the logic bench and the flow
+=====================================================
+
+The channel model, the logic bench and the sequencer's flow were built
+against the circuit of the first three sections, and the cases below
+were found on the way. Each row names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - The sequencer was tested in Icarus only around an ideal integer
+       channel and an ideal comparator, so a search slip that shows
+       against an analog channel (an LSB kept, a half LSB off, the
+       comparator's offset, pd falling while clk is high) could pass.
+     - medium
+     - Real-number models of the trim DAC (currents from the
+       schematic's units) and of the StrongARM comparator (decision
+       4.57 ns after the clock edge, offsets of 0.2 LSB of opposite sign
+       on I and Q), and the logic bench around two channel models:
+       injected offsets over the DAC range with their codes and
+       residuals, pd in every step, pd falling with clk high, stuck
+       comparators. The reset test counts unknown outputs after reset.
+     - Rows sequencer_bench and sequencer_reset (bench logic), fault
+       search_lsb_kept, tests/logic/logic.test in make test.
+   * - L2
+     - The channel model computed its transimpedance only when the LO
+       enable or the IF changed, so a channel whose LO never ran had no
+       DC gain. The logic bench's probe channel read 0 ohm, and 123
+       checks failed.
+     - medium
+     - The transimpedance is computed in an always_comb block, which
+       also runs at time zero.
+     - signoff sim logic, commit 8804aec: failures 0, reset_unknowns
+       0, probe channel 2192.2 ohm against 2200 ohm designed.
+   * - F1
+     - The router's own DRC does not check the kit's npc.2 rule, which
+       a conb_1 tie cell breaks beside some cells, so a route figure from
+       the router alone would read clean on a GDS that the kit's deck
+       rejects.
+     - medium
+     - Each tie cell keeps a free site on either side, and
+       route_violations adds the faults of the platform's KLayout DRC
+       deck on the final GDS to the router's markers, antenna nets and
+       open nets.
+     - Row sequencer_route, 0 (signoff sim flow, commit 8804aec); flow
+       tests of each report, and of cut, garbled and missing reports.
+   * - F2
+     - Port delays taken from the ideal clock edge charge the clock
+       tree's insertion delay to every port path once the tree is
+       built, which hides or invents slack at the sequencer's pins.
+     - low
+     - Port delays count from the mean clock arrival at the registers
+       once the tree is built, and the repair after the tree runs on
+       the constraints read again.
+     - Rows sequencer_setup_slack and sequencer_hold_slack, 8.64 and
+       0.27 ns at the worse of the slow and fast corners (signoff sim
+       flow, commit 8804aec).
+   * - M1
+     - A planted Rf at twice its length moved the model's input 1 dB
+       compression only to -16.6 dBm at fast_hot, inside the -18 dBm
+       row, so it could not serve as the model's planted fault.
+     - low
+     - The planted fault draws Rf 0.35 um wide in place of 2 um, which
+       takes the compression to -26.1 dBm.
+     - Fault tia_narrow_rf on row ip1db; scratch runs of the model
+       bench at fast_hot on patched copies of commit 8804aec.
+
+The flip-flop that arms the wake-up after power-on (armed) is clocked by
+the falling edge of pd and cleared by por_n, and the flow does not time
+it. Its data input is tied high, and por_n releases at 1.25 to 1.57 V,
+before vdd reaches the 1.71 V at which pd may first fall, so only the
+recovery of por_n against that edge bears on it. This is left as it is.
