@@ -15,7 +15,7 @@ SIGNOFFS := $(CONFIGS:signoff/%.toml=signoff-%)
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUTS  := build/layout/mixer_core.gds
 
-.PHONY: all netlist logic layout test test-meas test-rtl signoff $(SIGNOFFS) minutes crossings records compression clean
+.PHONY: all netlist logic layout test test-meas test-rtl signoff $(SIGNOFFS) minutes crossings records compression characteristics clean
 
 all: netlist logic
 
@@ -93,6 +93,11 @@ records: all layout
 
 compression: all layout
 	tclsh scripts/compression.tcl doc/compression.rst
+
+# the datasheet's table from the last make signoff, RUN naming that run
+characteristics:
+	@test -n "$(RUN)" || { echo "characteristics: give RUN, the name of the signoff run"; exit 1; }
+	python3 scripts/characteristics.py build/signoff/pickup_mixer/spec/values.csv "$(RUN)" doc/characteristics.rst
 
 clean:
 	rm -rf build
