@@ -13,8 +13,14 @@
 .options reltol=3e-3 klu
 
 .param flo=433.92e6 fif=2e6 aoc=10m
-* records start at settle, and the window a little later, on recorded points
-.param settle=400n start={settle + 2n} stop={start + 1/fif}
+* Records start at settle, and the window a little later, on recorded
+* points. Settling 150 ns in place of 400 ns read 18.846 against 18.844 dB
+* at typical, and I/Q phase errors of 0.119 and 0.126 against 0.138 and
+* 0.108 deg in the two typical draws of gain_mismatch, in three quarters
+* of the time (signoff sim gain and gain_mismatch --samples 2, commit
+* 8804aec and a copy with the new settle). The fit takes out what is left
+* of the settling with its ramp term.
+.param settle=150n start={settle + 2n} stop={start + 1/fif}
 .csparam fif={fif} aoc={aoc} settle={settle} start={start} stop={stop}
 
 * ------------------------------------------------------------------
