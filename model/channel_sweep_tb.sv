@@ -86,19 +86,15 @@ module channel_sweep_tb;
     // ------------------------------------------------------------------
     string gain_path, level_path;
     integer handle, n;
-    real frequency, amplitude, tone;
+    real frequency, amplitude, tone, small_gain;
 
     initial begin
-        if (!$value$plusargs("gain=%s", gain_path) || !$value$plusargs("level=%s", level_path)) begin
-            $display("channel_sweep_tb: give +gain=TABLE and +level=TABLE");
-            $finish(1);
-        end
+        if (!$value$plusargs("gain=%s", gain_path) || !$value$plusargs("level=%s", level_path))
+            $fatal(1, "channel_sweep_tb: give +gain=TABLE and +level=TABLE");
 
         handle = $fopen(gain_path, "w");
-        if (handle == 0) begin
-            $display("channel_sweep_tb: cannot write %s", gain_path);
-            $finish(1);
-        end
+        if (handle == 0)
+            $fatal(1, "channel_sweep_tb: cannot write %s", gain_path);
         $fdisplay(handle, "if_mhz gain_db");
         for (n = 0; n <= octaves * points_per_octave; n++) begin
             frequency = first_mhz * 1e6 * $pow(2.0, real'(n) / points_per_octave);
@@ -108,16 +104,16 @@ module channel_sweep_tb;
         $fclose(handle);
 
         handle = $fopen(level_path, "w");
-        if (handle == 0) begin
-            $display("channel_sweep_tb: cannot write %s", level_path);
-            $finish(1);
-        end
-        $fdisplay(handle, "aoc_mv power_dbm output_mv gain_db");
+        if (handle == 0)
+            $fatal(1, "channel_sweep_tb: cannot write %s", level_path);
+        $fdisplay(handle, "aoc_mv power_dbm output_mv linear_mv gain_db");
         for (n = 0; n <= level_steps; n++) begin
             amplitude = first_v * $pow(10.0, n * step_db / 20.0);
             output_tone(amplitude, level_mhz * 1e6, tone);
-            $fdisplay(handle, "%.5g %.4f %.5g %.4f", amplitude * 1e3, available_dbm(amplitude),
-                tone * 1e3, 20.0 * $log10(tone / amplitude));
+            if (n == 0)
+                small_gain = tone / amplitude;
+            $fdisplay(handle, "%.5g %.4f %.5g %.5g %.4f", amplitude * 1e3, available_dbm(amplitude),
+                tone * 1e3, small_gain * amplitude * 1e3, 20.0 * $log10(tone / amplitude));
         end
         $fclose(handle);
         $finish;

@@ -3,17 +3,13 @@
 # plot.tcl   line plots of whitespace tables, written as PNG
 # ------------------------------------------------------------------
 # usage, from the project root:
-#   tclsh scripts/plot.tcl draw OUTPUT.png [-size 640x400] [-title TEXT]
-#       [-x TITLE] [-xrange {LOW HIGH}] [-xlog] [-y TITLE] [-yrange {LOW HIGH}]
-#       [-legend top-right|top-left|bottom-right|bottom-left] [-panel]
-#       [-line|-dashed|-points TABLE XEXPR YEXPR LABEL] ...
-#   tclsh scripts/plot.tcl figures LOG PREFIX NAME ...   >TABLE
-#   tclsh scripts/plot.tcl record RST HEADING NAME ...   >TABLE
-# A table holds a line of column names and then rows of numbers. XEXPR
-# and YEXPR are Tcl expressions over the column names ($time * 1e6), or
-# a bare column name. -panel starts another plot below on the same x
-# axis, and -y, -yrange and -legend apply to the current panel.
+#   tclsh scripts/plot.tcl draw OUTPUT.png OPTION ...
+#   tclsh scripts/plot.tcl figures LOG PREFIX NAME ... >TABLE
+#   tclsh scripts/plot.tcl record RST HEADING NAME ... >TABLE
 
+# ------------------------------------------------------------------
+# Font
+# ------------------------------------------------------------------
 namespace eval font {
     # 5 x 7 glyphs, two rows more for descenders
     variable glyphs {
@@ -627,7 +623,14 @@ proc plot::legend {panel left top right bottom} {
     }
 }
 
-# Options of the draw command, each panel a dict with its own series
+# Options of the draw command:
+#   -size WIDTHxHEIGHT, -title TEXT, -x TITLE, -xrange {LOW HIGH}, -xlog
+#   -y TITLE, -yrange {LOW HIGH}, -legend top-right|top-left|bottom-right|bottom-left
+#   -line|-dashed|-points TABLE XEXPR YEXPR LABEL
+#   -panel
+# XEXPR and YEXPR are expressions over the column names ($time * 1e6), or
+# a bare column name. -panel starts another panel below on the same x
+# axis, and -y, -yrange, -legend and the series after it belong to it.
 proc plot::parse {arguments} {
     variable colors
     variable markers
