@@ -162,7 +162,7 @@ proc canvas::color {name} {
     variable palette
     set index [lsearch -exact [dict keys $palette] $name]
     if {$index < 0} {
-        error "plot: no colour named $name"
+        error "plot: no color named $name"
     }
     return $index
 }
