@@ -1,5 +1,5 @@
 .. ------------------------------------------------------------------
-.. datasheet.rst   pickup_mixer pins, operation and wake-up
+.. datasheet.rst   pickup_mixer datasheet
 .. ------------------------------------------------------------------
 
 ======================
@@ -20,7 +20,25 @@ I and Q voltages. A sequencer wakes the macro from power-down and trims the
 output offset of each TIA with a signed current DAC and a StrongARM
 comparator before it releases the LO.
 
-2 Pins
+2 Block diagram
+===============
+
+The macro is built from the blocks shown below.
+
+::
+
+  rf_in --|20 pF|-- rf --+-- I+ pair (lo_0, lo_270) ---+
+      20 kohm to vcm ----+-- I- pair (lo_180, lo_90) --+-- TIA I --+-- if_ip, if_in
+                         +-- Q+ pair (lo_90, lo_0) ----+           +-- comparator I --+
+                         +-- Q- pair (lo_270, lo_180) -+-- TIA Q --+-- if_qp, if_qn   |
+                                                                   +-- comparator Q --+
+  lo_0..lo_270 -- lo_chain x4 -- final drivers with park (vlo from lo_rail)           |
+                                   trim DAC I, Q at the TIA inputs <------------------+
+  pd, clk -- clock gate -- sequencer <-- por_n -- bias -- vcm, 10 uA lines            |
+                              ^                                                       |
+                              +------------------- decisions -------------------------+
+
+3 Pins
 ======
 
 The pins are listed below.
@@ -37,7 +55,7 @@ if_ip, if_in, if_qp, if_qn  analog out differential I and Q, 1 pF load each
 ready                       digital out awake, trimmed and receiving
 =========================== ========== =====================================
 
-3 Operation
+4 Operation
 ===========
 
 Path I+ conducts while lo_0 and lo_270 are both high, Q+ with lo_90 and
@@ -68,7 +86,7 @@ After pd rises                      Current
 settled, extrapolated                about 4.3 uA
 =================================== ==========
 
-4 Wake-up procedure
+5 Wake-up procedure
 ===================
 
 pd must stay high until vdd has reached 1.71 V. A power-on reset holds the
@@ -92,16 +110,172 @@ The DAC searches on whole 2 mV steps at the output and adds half a step
 after the last decision, so the residual of an ideal search lies within
 1 mV. The code is held until the next power-down.
 
-5 Layout
-========
+The timing diagram below gives the sequencer's outputs against the
+rising clock edges counted from the one after pd falls. hold holds the
+TIA inputs at vcm, cmp_clk clocks both comparators (the sign, then one
+magnitude bit each pulse), dac_en adds the half-LSB step, and lo_en
+releases the LO park. The edges were read from the gate-level smoke test
+(make test), where ready rose 0.16 ns after edge 35.
+
+::
+
+  edge     0   2                               18                      30    33  35
+           |   |                               |                       |     |   |
+  pd       \_________________________________________________________________________
+  bias_en  ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+  hold     ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________________________
+  cmp_clk  ______________________________________/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_____________
+  dac_en   ____________________________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾
+  lo_en    __________________________________________________________________/‾‾‾‾‾‾‾
+  ready    ______________________________________________________________________/‾‾‾
+
+A pd pulse in any step powers the macro down at once. The synchroniser
+is reset straight from gates, so the bias turns off, the LO is parked,
+the trim codes are cleared and ready falls without waiting for the
+clock. When pd falls again, the whole sequence starts over with the
+synchroniser and runs a new trim. The logic bench applies pd at every
+step and checks this for both clock phases.
+
+The waveforms below are the differential outputs of a trim run at
+typical through the wake-up and the search, for mismatch sample 1
+(make plots, commit 2298560).
+
+.. image:: wakeup_trim.png
+
+6 Electrical characteristics
+============================
+
+The figures are taken at the three corners of the specification, listed
+below. The RF tone is at the LO frequency plus 2 MHz, 10 mV open-circuit
+from a 50 ohm source, and each output has 1 pF to ground. Mismatch
+samples use fixed seeds.
+
+=========== ======= ====== ======= ==========================
+Corner      Process Supply Temp.   Resistors and capacitors
+=========== ======= ====== ======= ==========================
+typical     tt      1.80 V 27 C    typical
+slow_cold   ss      1.71 V -40 C   high
+fast_hot    ff      1.89 V 105 C   low
+=========== ======= ====== ======= ==========================
+
+.. include:: characteristics.rst
+
+The gain against the IF frequency at typical is shown below, from the
+gain bench on transistors and from the channel model with its
+parameters at typical (make plots, commit 2298560). The model reads 0.3
+to 0.5 dB above the transistors from 2 to 12 MHz.
+
+.. image:: gain_if.png
+
+7 Offset trim
+=============
+
+The trim searches the sign and five magnitude bits of a current DAC at
+the TIA inputs, with 2 mV steps at the output, and adds half a step
+after the last decision. The residual is read with the LO parked, after
+ready, as the worse of I and Q. The rows offset_trimmed (20 mismatch
+samples a corner) and trim_injected (known offsets of about +-20, +-45
+and +-60 mV drawn through a 20 kohm kit resistor into one TIA input) in
+the table of section 6 give it over the mismatch and the injected
+cases. The offset with the LO running (offset_lo_running, 10 samples at
+typical) is larger, since the trim is made with the LO parked. It is a
+stretch row, reported and not gated.
+
+8 Channel model
+===============
+
+model/channel.sv is a real-number SystemVerilog model of one channel,
+from the RF source to the differential output. A conducting window of
+share w of the LO period passes the fraction a of the RF voltage to the
+baseband, where
+
+::
+
+  a = (2 / pi) sin(pi w)
+
+and the current into each TIA input is a times the RF voltage over the
+series impedance of the path,
+
+::
+
+  Zpath = sqrt((Rs + Ron)^2 + (1 / (2 pi fLO Cac))^2)
+
+with Rs = 50 ohm and Cac = 20 pF. The TIA has the feedback impedance
+Zf = Rf / (1 + j 2 pi f Rf Cf) and a single-pole open-loop gain
+A = A0 / (1 + j f / fp), so its transimpedance is Zt = Zf A / (1 + A).
+The source Zpath / w at each input takes its share of the current from
+the TIA's input impedance Zf / (1 + A). The output is compressed by a
+limiter,
+
+::
+
+  y = x / (1 + |x / Vsat|^(2 p))^(1 / (2 p))
+
+whose saturation Vsat and knee p are fitted at 1 dB and 3 dB of
+compression. The trim DAC's current adds Zt(0) times its value at the
+output, and the output settles with the pole of Rf and Cf.
+
+The model bench (bench model) takes every parameter from short runs of
+the blocks at the same corner, with the drawn core extracted and the
+other blocks as schematics. Ron and w come from two runs of the core
+with the rf node stepped above and below the TIA inputs, from the mean
+and the LO fundamental of each path's conductance. Rf, Cf, A0 and fp come
+from an AC run of the TIA loaded by the mixer's source resistance, and
+Vsat and p from DC sweeps of its input current. The same bench runs the
+whole channel on transistors and the model in Icarus, and prints the
+model's gain error and input 1 dB compression. The table below gives the
+parameters as read at each corner (signoff sim model, commit 8804aec,
+drawn core extracted, other blocks as schematics).
+
+==================== ========= ========= =========
+Parameter            typical   slow_cold fast_hot
+==================== ========= ========= =========
+Ron (ohm)            42.5      56.7      39.9
+w (%)                22.28     22.23     22.70
+Rf (ohm)             2200      2423      1970
+Cf (pF)              4.50      5.04      4.00
+A0                   367       345       295
+fp (MHz)             2.47      2.36      3.14
+Zt at DC (ohm)       2131      2344      1900
+Vsat (V)             1.356     1.370     1.281
+p                    6.95      6.96      4.63
+Model gain (dB)      19.39     18.98     18.81
+Transistors, I (dB)  18.88     18.73     18.11
+Transistors, Q (dB)  18.92     18.73     18.06
+Gain error (dB)      0.52      0.26      0.74
+IP1dB (dBm)          -10.9     -10.4     -11.0
+==================== ========= ========= =========
+
+The model is checked against the compression record on transistors
+(make compression, circuit of commit 05f367d), which gives the input
+1 dB compression in the table below with the model's figure at the same
+corner. The model places it within 1.6 dB of the transistors, lower at
+typical and fast_hot and higher at slow_cold. Every corner meets the
+-18 dBm row with more than 6 dB to spare.
+
+=========== ================= ===========
+Corner      Transistors (dBm) Model (dBm)
+=========== ================= ===========
+typical     -10.17            -10.92
+slow_cold   -11.49            -10.41
+fast_hot    -9.43             -11.05
+=========== ================= ===========
+
+The plot below gives the model's output tone at typical against the
+available power at the source, with the transistor points of the same
+record.
+
+.. image:: compression.png
+
+9 Layout and area
+=================
 
 The switching core with its four final LO drivers (mixer_core) is drawn
 in Magic by layout/mixer_core.tcl as one row of the four series pairs
 and the drivers, with the four phase lines running the full row so that
 each has the same length and crossings. The figures below come from the
 sign-off of signoff/mixer_core.toml on the layout of commit 66f72e6
-(LVS check). The other blocks are not drawn yet, so the macro's area is
-not known.
+(LVS check).
 
 =========================== ====================
 Item                        Value
@@ -112,3 +286,10 @@ Extracted wiring            1083 fF
 =========================== ====================
 
 .. image:: mixer_core_layout.png
+
+The other blocks are not drawn, so the macro's area is not measured.
+Its MIM capacitors alone take 62,200 um2 (the sum of W x L of every
+cap_mim_m3_1 in the netlists of commit 8804aec, flattened from the top
+level), most of it the TIAs' input and feedback capacitors and the rf
+coupling capacitor. Devices and lower metal can lie under them, so
+0.062 mm2 is a lower bound of the macro's area, not an estimate of it.

@@ -239,10 +239,15 @@ and the measurements. Each row names the run that covers it.
      - Input 1 dB compression at slow_cold computed near -18.9 dBm, under
        the -18 dBm row.
      - medium
-     - Open. Taken up with the channel model, which needs a compression
-       run on transistors at every corner.
-     - Not run yet; the rows ip1db and model_gain_match stand in the
-       pending list.
+     - None needed. On transistors the compression lies 6 dB or more
+       above the row at every corner, so the output common mode and
+       output stage were kept. The channel model fits its limiter to DC
+       sweeps of the TIA at each corner, and is held against the record.
+     - Compression record (make compression, circuit of commit
+       05f367d): -10.17, -11.49 and -9.43 dBm at typical, slow_cold and
+       fast_hot. Row ip1db from the model: -10.92, -10.41 and
+       -11.05 dBm, and row model_gain_match 0.52, 0.26 and 0.74 dB
+       (signoff sim model, commit 8804aec).
    * - D8
      - trim read only differential outputs, so a channel latched at a
        rail read 0 mV and passed.

@@ -37,7 +37,8 @@ The blocks are listed below.
 | comparator | xschem | StrongARM latch and SR latch |
 | bias | xschem | current reference with start-up, power-on reset, vcm buffer |
 | pickup_mixer | SPICE | top level with the rf coupling and bias network and kit interface cells |
-| sequencer | SystemVerilog | wake-up and trim search, with cosim, gate-level and tied views |
+| sequencer | SystemVerilog | wake-up and trim search, with cosim, gate-level and tied views, and its OpenROAD flow in flow/ |
+| channel | SystemVerilog, real-number model | one channel from the RF source to the output, with parameters from the model bench |
 
 ## 2 Results
 
@@ -134,7 +135,12 @@ crossings of the specification's ranges and at 48% and 52% LO duty
 (doc/crossings.rst, doc/duty.rst), and `make records` runs the gate-level
 supply ramp with pd held low (doc/vdd_ramp.rst). Both read
 records/records.toml, which holds the crossings as corners and the ramp
-record's own rows, and `RECORDS_JOBS` limits the processes they start.
+record's own rows. `make compression` runs the gain bench on transistors
+up to 220 mV at the source at every corner (doc/compression.rst), and
+`make plots` runs the benches and the model behind the datasheet's plots.
+`RECORDS_JOBS` limits the processes that these targets start.
+`make characteristics RUN="..."` writes the datasheet's table of every
+row (doc/characteristics.rst) from the report of the last `make signoff`.
 
 ## 4 Files
 
@@ -145,11 +151,13 @@ The tree is laid out as follows.
 | xschem/ | leaf cell schematics and symbols |
 | spice/ | top level and the cosim view of the sequencer |
 | rtl/ | sequencer RTL |
-| scripts/ | synthesis and SPICE conversion of the sequencer (generators), bench minutes, records, layout picture |
+| model/ | real-number models of the channel, trim DAC and comparator, with the model's testbenches |
+| flow/ | the sequencer on the kit's stock OpenROAD flow, with its constraints and report scripts |
+| scripts/ | synthesis and SPICE conversion of the sequencer (generators), bench minutes, records, compression record, plots, datasheet table, layout picture |
 | layout/ | Magic Tcl script of the drawn core |
 | records/ | configuration and decks of the records kept in doc/ |
 | benches/ | ngspice testbenches, with shared drivers and the tied sequencer view in common/ |
 | meas/ | Tcl measurements run after each bench |
-| tests/ | tcltest suites (meas/), Icarus tests (rtl/), records and their generating decks (cases/), planted faults (faults/) |
+| tests/ | tcltest suites (meas/), Icarus tests (rtl/), the logic bench and its tests (logic/), records and their generating decks (cases/), planted faults (faults/) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | datasheet, design review and notes on design failures |
