@@ -43,17 +43,17 @@ The macro is built from the blocks shown below.
 
 The pins are listed below.
 
-=========================== ========== =====================================
-Pin                         Direction  Function
-=========================== ========== =====================================
-vdd, vss                    supply     1.71 to 1.89 V, one domain
-rf_in                       analog in  RF from a 50 ohm source
-lo_0, lo_90, lo_180, lo_270 digital in 50% quadrature LO phases, CMOS levels
-clk                         digital in 16 MHz sequencer clock
-pd                          digital in power-down, active high, asynchronous
-if_ip, if_in, if_qp, if_qn  analog out differential I and Q, 1 pF load each
+=========================== =========== =====================================
+Pin                         Direction   Function
+=========================== =========== =====================================
+vdd, vss                    supply      1.71 to 1.89 V, one domain
+rf_in                       analog in   RF from a 50 ohm source
+lo_0, lo_90, lo_180, lo_270 digital in  50% quadrature LO phases, CMOS levels
+clk                         digital in  16 MHz sequencer clock
+pd                          digital in  power-down, active high, asynchronous
+if_ip, if_in, if_qp, if_qn  analog out  differential I and Q, 1 pF load each
 ready                       digital out awake, trimmed and receiving
-=========================== ========== =====================================
+=========================== =========== =====================================
 
 4 Operation
 ===========
