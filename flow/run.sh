@@ -17,6 +17,11 @@ fail() {
     exit 1
 }
 
+# Under make test the outer make's -j and jobserver reach the flow through
+# MAKEFLAGS, and the stock flow, run in parallel, stops on a floorplan
+# file that no rule makes. It is run serially, as installed.
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
+
 orfs() {
     make -f "$FLOW_HOME/Makefile" \
         DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 "$@"

@@ -2,7 +2,8 @@
 # bench_minutes.tcl   minutes spent on each bench in a sign-off run
 # ------------------------------------------------------------------
 # A run's time is taken from its folder: cells.spice is written as the
-# run starts, and run.log, or post.log where a post script ran, last.
+# run starts, and run.log, or post.log where a post script ran, or
+# command.log for a command bench, last.
 set top [lindex $argv 0]
 if {$top eq "" || ![file isdirectory $top]} {
     puts stderr "bench_minutes: no sign-off folder '$top'"
@@ -15,7 +16,7 @@ foreach start [glob -nocomplain -directory $top -- */spec/*/*/cells.spice] {
     set folder [file dirname $start]
     set bench [file tail [file dirname $folder]]
     set stop ""
-    foreach last {post.log run.log} {
+    foreach last {post.log run.log command.log} {
         if {[file exists [file join $folder $last]]} {
             set stop [file mtime [file join $folder $last]]
             break
