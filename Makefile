@@ -97,7 +97,7 @@ compression: all layout
 # the datasheet's table from the last make signoff, RUN naming that run
 characteristics:
 	@test -n "$(RUN)" || { echo "characteristics: give RUN, the name of the signoff run"; exit 1; }
-	python3 scripts/characteristics.py build/signoff/pickup_mixer/spec/values.csv "$(RUN)" doc/characteristics.rst
+	python3 scripts/characteristics.py build/signoff/pickup_mixer/spec "$(RUN)" doc/characteristics.rst
 
 # ------------------------------------------------------------------
 # Datasheet plots, outside CI
