@@ -323,7 +323,26 @@ and the measurements. Each row names the run that covers it.
        aim: its runs took 408 CPU minutes on the loaded machine (function
        101, gain_mismatch 62 with its 5 ps step, trim 48, hold 46,
        trim_lo 45, powerdown 37, gain 29), so the cores stayed busy to
-       the end. Open.
+       the end. The clean-clone CI run of commit a19f3ff took 46.0
+       minutes, with 339 CPU minutes of benches (function 75.8, trim_lo
+       44.2, trim 43.6, gain_mismatch 43.0, powerdown 38.4, hold 26.3,
+       gain 25.1). Two more cuts were tried and dropped. powerdown with
+       a 1 ns limit and 100 ps breakpoint grids around each clock
+       crossing had not finished after 17 minutes at slow_cold and
+       fast_hot, against 13.2 minutes with the 100 ps limit, since
+       ngspice cuts the step after each breakpoint to a tenth of the gap
+       to the next. Ending function 100 ns earlier put its window 110 ns
+       after ready, under the 200 ns that its measurement requires. The
+       gain bench now settles 150 ns in place of 400 ns (see the gain
+       bench's deck), which takes a quarter off gain and
+       gain_mismatch. The clean-clone CI run of commit f39bd56, with the
+       model, logic and flow benches added, passed in 60.2 minutes, with
+       408 CPU minutes of benches (function 93.6, trim_lo 65.9,
+       powerdown 49.6, trim 48.4, gain_mismatch 42.1, hold 34.9, gain
+       21.0), and the planted faults ran after the last bench. function,
+       trim_lo, powerdown and hold, whose decks did not change, took 23
+       to 49% more CPU time than in the run of commit a19f3ff, made in
+       an earlier session on this project's machine. Open.
 
 The lesser remarks of the same reading were handled as follows. The
 trim DAC's current sources are one device a unit, so each unit draws its

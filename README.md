@@ -48,25 +48,27 @@ core, and the core's own configuration checks its DRC, LVS and gain.
 Each figure names the run that made it.
 
 The figures below come from the whole `.ci/run` on a clean clone of commit
-8678dcd with an empty HOME (2026-12-24, 54 minutes on 8 cores), read from
+f39bd56 with an empty HOME (2026-12-24, 60 minutes on 8 cores), read from
 its report and post logs, unless a row names another run. mixer_core ended
-SIGNOFF PASS. pickup_mixer ended SIGNOFF OPEN: every row that failed is
-one of the seven rows of the channel model, the logic bench and the
-sequencer flow, which are not built yet and stand in signoff/pending.
+SIGNOFF PASS. pickup_mixer ended SIGNOFF PASS, with all three planted faults caught. doc/characteristics.rst
+gives every row at each corner from the same run.
 
 | Row | typical | slow_cold | fast_hot | Limit | Source |
 |---|---|---|---|---|---|
-| conv_gain (gain bench) | 18.84 dB | 19.17 dB | 18.05 dB | at least 16 dB | extracted core |
+| conv_gain (gain bench) | 18.85 dB | 19.39 dB | 18.05 dB | at least 16 dB | extracted core |
 | conv_gain_extracted (core_gain bench) | 18.83 dB | 18.99 dB | 18.41 dB | at least 16 dB | extracted core |
-| function (woken, trimmed, receiving) | 19.09 dB | 19.68 dB | 18.12 dB | at least 16 dB | extracted core |
-| active_power | 12.02 mW | 8.43 mW | 16.14 mW | at most 20 mW, at typical | extracted core |
-| function_ready_settled (mean of 4 LO periods) | 0.21 mV | 0.33 mV | 0.33 mV | at most 10 mV | extracted core |
-| LO ripple at the outputs (reported, rms) | 15.7 mV | 9.7 mV | 20.3 mV | no limit | extracted core |
-| function_hold_offset (2 samples, hold bench) | 2.10 and 2.38 mV | | | at most 8 mV | extracted core |
-| wakeup (every trim sample) | 2.1505 us | 2.1505 us | 2.1505 us | at most 3 us | extracted core |
+| function (woken, trimmed, receiving) | 19.04 dB | 19.69 dB | 18.11 dB | at least 16 dB | extracted core |
+| active_power | 12.02 mW | | | at most 20 mW, at typical | extracted core |
+| function_ready_settled (mean of 4 LO periods) | 1.33 mV | 0.28 mV | 0.11 mV | at most 10 mV | extracted core |
+| LO ripple at the outputs (reported, rms) | 15.6 mV | 9.7 mV | 20.3 mV | no limit | extracted core |
+| function_hold_offset (2 samples, hold bench) | 0.30 and 2.08 mV | | | at most 8 mV | extracted core |
+| wakeup (every trim sample) | 2.151 us | 2.151 us | 2.151 us | at most 3 us | extracted core |
 | pd_current (1.2 us after pd rises, an upper bound) | 0.52 uA | 0.41 uA | 4.92 uA | at most 5 uA | extracted core |
-| offset_trimmed (20 samples a corner) | up to 3.05 mV over the three corners | | | at most 8 mV | extracted core |
+| offset_trimmed (20 samples a corner) | up to 2.57 mV | up to 2.72 mV | up to 2.96 mV | at most 8 mV | extracted core |
 | trim_injected (+-20, +-45, +-60 mV) | up to 0.71 mV | up to 0.76 mV | up to 1.00 mV | at most 8 mV | extracted core |
+| ip1db (channel model) | -10.92 dBm | -10.41 dBm | -11.05 dBm | at least -18 dBm | model, parameters from the extracted core |
+| model_gain_match | 0.52 dB | 0.26 dB | 0.74 dB | at most 1 dB | model against extracted core |
+| input 1 dB compression on transistors (make compression, commit 05f367d) | -10.17 dBm | -11.49 dBm | -9.43 dBm | no limit | extracted core |
 | comparator_offset (sigma of 30 samples) | 0.93 mV | | | at most 1.5 mV | schematic |
 | comparator_decision (1 mV) | 4.57 ns | 8.08 ns | 3.34 ns | at most 20 ns | schematic |
 | lo_window | 21.88% | 21.03% | 22.60% | at most 25% | extracted core |
@@ -75,27 +77,33 @@ sequencer flow, which are not built yet and stand in signoff/pending.
 | cm_loop phase margin | 66.0 deg | 60.9 deg | 62.1 deg | at least 45 deg | schematic |
 | vcm_loop phase margin | 70.1 deg | 85.3 deg | 57.4 deg | at least 45 deg | schematic |
 | bias start-up to 2% | 127 ns | 267 ns | 85 ns | at most 1000 ns | schematic |
-| iq_phase_mismatch (3 samples, 5 ps step) | 0.16, 0.10, 0.25 deg | | | at most 2 deg | extracted core |
-| iq_phase (stretch, 50 ps step) | 0.09 deg | 1.26 deg | 0.06 deg | at most 2 deg | extracted core |
+| iq_phase_mismatch (3 samples, 10 ps step) | 0.119 to 0.133 deg | | | at most 2 deg | extracted core |
+| iq_phase (stretch, 50 ps step) | 0.24 deg | 0.45 deg | 0.04 deg | at most 2 deg | extracted core |
 | nf_dsb (stretch, estimate from .noise) | 7.1 dB | 5.8 dB | 8.5 dB | at most 12 dB | schematic |
-| offset_lo_running (reported) | 31.7 to 45.6 mV over 10 samples | | | no limit | extracted core |
+| offset_lo_running (stretch, 10 samples) | 33.6 to 53.7 mV | | | no limit | extracted core |
+| sequencer_bench, sequencer_reset (Icarus) | 0 failures, 0 unknowns | | | at most 0 | RTL |
+| sequencer_route, setup and hold slack (stock flow, slow and fast) | 0, 8.64 ns, 0.27 ns | | | 0, at least 0 | OpenROAD flow |
 | core_area (reported) | 3203 um2 | | | no limit | layout |
 
 The iq_phase stretch row reads the gain bench, whose 50 ps largest step
-leaves up to about 1 deg of phase error on the extracted core; the row
-iq_phase_mismatch runs the same deck at 5 ps (note "I/Q phase error set by
-the gain bench's step"). The power-down figure is taken while the current
-still decays towards about 4.3 uA at fast_hot (note "Power-down current
-after pd rises").
+leaves part of a degree of phase error on the extracted core; the row
+iq_phase_mismatch runs the same deck at 10 ps (note "I/Q phase error set
+by the gain bench's step"). The power-down figure is taken while the
+current still decays towards about 4.3 uA at fast_hot (note "Power-down
+current after pd rises").
 
-CI took 54 minutes, over its 45-minute aim. The sign-off's runs took 408
-CPU minutes on a fully loaded machine, of which function took 101, gain
-and gain_mismatch 92, trim and trim_lo 93, hold 46 and powerdown 37, so
-the 8 cores were busy nearly to the end. The tests ran beside it.
+CI took 60 minutes, over its 45-minute aim. Its benches took 408 CPU
+minutes (function 93.6, trim_lo 65.9, powerdown 49.6, trim 48.4,
+gain_mismatch 42.1, hold 34.9, gain 21.0, model 11.1), so the 8 cores
+were busy nearly to the end, and the planted faults ran after the last
+bench. function, trim_lo, powerdown and hold, whose decks did not
+change, took 23 to 49% more CPU time than in the 46-minute CI run of
+commit a19f3ff, made on this project's machine in an earlier session. The tests ran beside the sign-off.
 
-Where a row reads "over the three corners", the report gives the worst
-case and the range. The crossings of the specification's ranges are kept in
-doc/crossings.rst and doc/duty.rst.
+Where a row reads "up to", the report gives the worst case and the range.
+The crossings of the specification's ranges are kept in doc/crossings.rst
+and doc/duty.rst, and the input compression on transistors in
+doc/compression.rst.
 
 ## 3 Set-up and use
 
