@@ -31,10 +31,15 @@ set track_pitch  0.75
 set bar_height   0.66
 set rail_width   1.00
 
-# Tracks from top to bottom. rf is the spine on top and the outputs
-# leave along the bottom. local carries nd and the pair mid nodes, and
-# stack carries sn, each cut to its own group.
-set tracks {rf lo0 lo90 lo180 lo270 run g0 g90 g180 g270 local stack ip in qp qn}
+# Metal3 tracks, from top to bottom in each band. Every net that belongs
+# to one phase (lo, g and the outputs) runs between two vss shields and
+# outside the rows of device bars, so each phase crosses the same lines
+# and no phase sees a neighbour that another lacks. The shared nets run
+# over the devices. local carries nd and the pair mid nodes, and stack
+# carries sn, each cut to its own group.
+set upper  {shield lo0 shield lo90 shield lo180 shield lo270 shield g0 shield g90 shield g180 shield g270 shield}
+set middle {shield rf shield run local stack shield}
+set lower  {shield ip shield in shield qp shield qn shield}
 
 # ------------------------------------------------------------------
 # Drawing helpers, in um on the 5 nm grid
@@ -74,30 +79,66 @@ proc half_height {type finger_width} {
 # ------------------------------------------------------------------
 # Row geometry
 # ------------------------------------------------------------------
+# The bands above and below the devices start clear of the tallest gate
+# strap. The rails close each side one space beyond its last track.
 set tallest 0
+set strap_reach 0
 dict for {role size} $sizes {
     lassign $size type total nf
-    set tallest [expr {max($tallest, [half_height $type [expr {double($total) / $nf}]])}]
+    set finger_width [expr {double($total) / $nf}]
+    set tallest [expr {max($tallest, [half_height $type $finger_width])}]
+    set strap_reach [expr {max($strap_reach, $finger_width / 2.0 + 0.435)}]
 }
-set track_span [expr {([llength $tracks] - 1) * $track_pitch / 2.0}]
-set rail_inner [expr {max($tallest + 0.6, $track_span + 0.6)}]
-set rail_outer [expr {$rail_inner + $rail_width}]
-set line_reach [expr {$track_span + 0.4}]
+set band_edge [expr {$strap_reach + 0.6}]
+
+# every track as {name y}, shields numbered
+set track_list {}
+set shield_count 0
+proc place_band {names first step} {
+    global track_list shield_count
+    set y $first
+    foreach name $names {
+        if {$name eq "shield"} {
+            set name shield[incr shield_count]
+        }
+        lappend track_list [list $name $y]
+        set y [expr {$y + $step}]
+    }
+    return [expr {$y - $step}]
+}
+set middle_top [expr {([llength $middle] - 1) * $track_pitch / 2.0}]
+set upper_end [place_band $upper $band_edge $track_pitch]
+place_band $middle $middle_top [expr {-$track_pitch}]
+set lower_end [place_band $lower [expr {-$band_edge}] [expr {-$track_pitch}]]
+if {$middle_top + $track_pitch > $band_edge} {
+    error "the middle band does not fit between the device bands"
+}
+
+set top_inner    [expr {max($tallest, $upper_end) + 0.6}]
+set top_outer    [expr {$top_inner + $rail_width}]
+set bottom_inner [expr {-max($tallest, -$lower_end) - 0.6}]
+set bottom_outer [expr {$bottom_inner - $rail_width}]
+set line_top     [expr {$upper_end + 0.4}]
+set line_bottom  [expr {$lower_end - 0.4}]
 
 proc track_y {net} {
-    global tracks track_pitch track_span
-    set index [lsearch $tracks $net]
-    if {$index < 0} {
-        error "no track $net"
+    global track_list
+    foreach entry $track_list {
+        lassign $entry name y
+        if {$name eq $net} {
+            return $y
+        }
     }
-    return [expr {$track_span - $index * $track_pitch}]
+    error "no track $net"
 }
 
 load mixer_core -silent
 box values 0 0 0 0
 
-# via2 taps as {x track net}, and the x extent of every net
+# via2 taps as {x track net}, the x extent of every net, and the vss
+# lines that hold the shields
 set taps {}
+set vss_lines {}
 set extents [dict create]
 
 proc tap {x track net} {
@@ -122,7 +163,7 @@ proc tap {x track net} {
 # onto the rails; the others meet their metal3 track with via2.
 proc device {name role x_left outer inner gate} {
     global sizes gate_length finger_pitch line_width line_space bar_height
-    global rail_inner rail_outer line_reach
+    global top_inner bottom_inner
     lassign [dict get $sizes $role] type total nf
     set w [expr {double($total) / $nf}]
     set hw [half_width $type $nf]
@@ -193,12 +234,14 @@ proc device {name role x_left outer inner gate} {
     rect metal1 [expr {$x_gate - $line_width / 2.0}] [expr {-$pad_high}] $gate_right $pad_high
     rect via1 [expr {$x_gate - 0.13}] -0.13 [expr {$x_gate + 0.13}] 0.13
 
-    # guard ring onto its rail
-    set guard_x [expr {$nf * 0.24 + 0.545}]
+    # guard ring onto its rail. The strap stays under 3 um wide, because
+    # once the bands made it taller than 3 um the ring and strap counted
+    # as wide metal1 and needed 0.28 um to the gate straps.
+    set guard_x [expr {min($nf * 0.24 + 0.545, 1.4)}]
     if {$pfet} {
-        rect metal1 [expr {$cx - $guard_x}] [expr {$w / 2.0 + 0.75}] [expr {$cx + $guard_x}] $rail_inner
+        rect metal1 [expr {$cx - $guard_x}] [expr {$w / 2.0 + 0.75}] [expr {$cx + $guard_x}] $top_inner
     } else {
-        rect metal1 [expr {$cx - $guard_x}] [expr {-$w / 2.0 - 0.75}] [expr {$cx + $guard_x}] [expr {-$rail_inner}]
+        rect metal1 [expr {$cx - $guard_x}] [expr {-$w / 2.0 - 0.75}] [expr {$cx + $guard_x}] $bottom_inner
     }
 
     # terminal lines
@@ -209,20 +252,22 @@ proc device {name role x_left outer inner gate} {
 }
 
 proc terminal_line {x net} {
-    global line_width rail_inner rail_outer line_reach
+    global line_width top_inner top_outer bottom_inner bottom_outer line_top line_bottom
+    global vss_lines
     set x1 [expr {$x - $line_width / 2.0}]
     set x2 [expr {$x + $line_width / 2.0}]
     switch -- $net {
         vdd {
-            rect metal2 $x1 [expr {-$line_reach}] $x2 [expr {$rail_outer - 0.1}]
-            rect via1 [expr {$x - 0.13}] [expr {$rail_inner + 0.2}] [expr {$x + 0.13}] [expr {$rail_outer - 0.2}]
+            rect metal2 $x1 $line_bottom $x2 [expr {$top_outer - 0.1}]
+            rect via1 [expr {$x - 0.13}] [expr {$top_inner + 0.2}] [expr {$x + 0.13}] [expr {$top_outer - 0.2}]
         }
         vss {
-            rect metal2 $x1 [expr {-$rail_outer + 0.1}] $x2 $line_reach
-            rect via1 [expr {$x - 0.13}] [expr {-$rail_outer + 0.2}] [expr {$x + 0.13}] [expr {-$rail_inner - 0.2}]
+            rect metal2 $x1 [expr {$bottom_outer + 0.1}] $x2 $line_top
+            rect via1 [expr {$x - 0.13}] [expr {$bottom_outer + 0.2}] [expr {$x + 0.13}] [expr {$bottom_inner - 0.2}]
+            lappend vss_lines $x
         }
         default {
-            rect metal2 $x1 [expr {-$line_reach}] $x2 $line_reach
+            rect metal2 $x1 $line_bottom $x2 $line_top
             lassign [split $net :] track name
             if {$name eq ""} { set name $track }
             tap $x $track $name
@@ -257,7 +302,12 @@ foreach {phase path earlier output} $groups {
     set x [device MS${path}a switch $x rf $mid g$phase]
     set x [device MS${path}b switch $x $output $mid g$earlier]
 }
-set x_end [expr {$x - $line_space}]
+
+# The vdd line that opens the next group closes the last one too, so the
+# last output-side gate line has the same neighbour as the other three.
+set x_closing [expr {$x + $line_width / 2.0}]
+terminal_line $x_closing vdd
+set x_end [expr {$x_closing + $line_width / 2.0 + $line_space}]
 
 # ------------------------------------------------------------------
 # Tracks, vias and rails
@@ -281,8 +331,20 @@ foreach entry $taps {
     rect via2 [expr {$xt - 0.14}] [expr {$y - 0.14}] [expr {$xt + 0.14}] [expr {$y + 0.14}]
 }
 
-rect metal1 0.0 $rail_inner $x_end $rail_outer
-rect metal1 0.0 [expr {-$rail_outer}] $x_end [expr {-$rail_inner}]
+# shields, tied to every vss line they cross
+foreach entry $track_list {
+    lassign $entry name y
+    if {![string match shield* $name]} {
+        continue
+    }
+    rect metal3 0.0 [expr {$y - $half_track}] $x_end [expr {$y + $half_track}]
+    foreach xv $vss_lines {
+        rect via2 [expr {$xv - 0.14}] [expr {$y - 0.14}] [expr {$xv + 0.14}] [expr {$y + 0.14}]
+    }
+}
+
+rect metal1 0.0 $top_inner $x_end $top_outer
+rect metal1 0.0 $bottom_outer $x_end $bottom_inner
 
 # ------------------------------------------------------------------
 # Ports and net names
@@ -291,8 +353,8 @@ set port_order {rf lo0 lo90 lo180 lo270 run ip in qp qn vdd vss}
 set index 1
 foreach net $port_order {
     switch -- $net {
-        vdd { label_at vdd metal1 0.5 [expr {($rail_inner + $rail_outer) / 2.0}] }
-        vss { label_at vss metal1 0.5 [expr {-($rail_inner + $rail_outer) / 2.0}] }
+        vdd { label_at vdd metal1 0.5 [expr {($top_inner + $top_outer) / 2.0}] }
+        vss { label_at vss metal1 0.5 [expr {($bottom_inner + $bottom_outer) / 2.0}] }
         ip - in - qp - qn { label_at $net metal3 [expr {$x_end - 0.5}] [track_y $net] }
         default { label_at $net metal3 0.5 [track_y $net] }
     }
@@ -307,6 +369,6 @@ foreach net {g0 g90 g180 g270} {
 # Write
 # ------------------------------------------------------------------
 select top cell
-puts "mixer_core: [format %.2f $x_end] um by [format %.2f [expr {2 * $rail_outer}]] um"
+puts "mixer_core: [format %.2f $x_end] um by [format %.2f [expr {$top_outer - $bottom_outer}]] um"
 gds write $out_dir/mixer_core.gds
 quit -noprompt
