@@ -32,6 +32,7 @@ proc gain::tone {name times values frequency start stop} {
 # Figures of an I/Q pair over the source's open-circuit amplitude. Above
 # the LO, Q leads I by 90 degrees. The gain is the worse of I and Q, and
 # a pair far from quadrature (Q equal to I, or I and Q swapped) fails.
+# The DC term is the larger magnitude of the two outputs' offsets.
 proc gain::channels {times out_i out_q frequency amplitude start stop} {
     variable quadrature_limit
     set fit_i [gain::tone "the I output" $times $out_i $frequency $start $stop]
@@ -45,11 +46,18 @@ proc gain::channels {times out_i out_q frequency amplitude start stop} {
         error [format "gain: Q leads I by %.1f degrees, not 90, so the outputs are not an I/Q pair" $lead]
     }
 
+    # DC term of each output at the window's centre, from the same fit
+    set dc_i [expr {[dict get $fit_i mean] * 1e3}]
+    set dc_q [expr {[dict get $fit_q mean] * 1e3}]
+
     return [dict create \
         conv_gain_db       [lindex [pick::worst min [list i $gain_i q $gain_q]] 1] \
         gain_i_db          $gain_i \
         gain_q_db          $gain_q \
         iq_phase_error_deg $phase_error \
+        dc_i_mv            $dc_i \
+        dc_q_mv            $dc_q \
+        dc_term_mv         [expr {max(abs($dc_i), abs($dc_q))}] \
         fit_i              $fit_i \
         fit_q              $fit_q]
 }

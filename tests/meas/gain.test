@@ -43,6 +43,17 @@ test gain-drift "a ramp under the tone leaves the gains as they are" -body {
          [near [dict get $figures iq_phase_error_deg] 0.0 0.05]
 } -result {1 1 1}
 
+test gain-dc "DC terms of +5 and -3 mV under the tones, the larger is 5 mV" -body {
+    set figures [gain::measure $cases/known.txt $cases/stimulus.txt]
+    list [near [dict get $figures dc_i_mv] 5.0 0.05] [near [dict get $figures dc_q_mv] -3.0 0.05] \
+         [near [dict get $figures dc_term_mv] 5.0 0.05]
+} -result {1 1 1}
+
+test gain-dc-ramp "a ramp under the tone reads its value at the window's centre" -body {
+    set figures [gain::measure $cases/drift.txt $cases/stimulus.txt]
+    list [near [dict get $figures dc_i_mv] 125.0 0.05] [near [dict get $figures dc_q_mv] -125.0 0.05]
+} -result {1 1}
+
 test gain-ramp "a ramp with no tone fails" -body {
     gain::measure $cases/ramp.txt $cases/stimulus.txt
 } -returnCodes error -match glob -result "*I output holds no clean tone*"

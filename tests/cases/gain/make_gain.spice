@@ -4,7 +4,8 @@
 * ------------------------------------------------------------------
 * Run with "ngspice -b make_gain.spice" in this folder. It writes the
 * records below and stimulus.txt. The known answer is 19.00 dB on I and
-* 18.00 dB on Q, with Q leading I by 90 degrees.
+* 18.00 dB on Q, with Q leading I by 90 degrees, over DC terms of +5 mV
+* on I and -3 mV on Q.
 *   known.txt    the known answer
 *   phase.txt    Q leading by 91.5 degrees
 *   swapped.txt  I and Q exchanged
