@@ -105,6 +105,7 @@ characteristics:
 PLOTS      := build/plots
 PLOTS_JOBS := $(or $(RECORDS_JOBS),2)
 PLOTS_IF   := 2e6,4e6,8e6,12e6
+PLOTS_RUN   = make plots, commit $(shell git describe --always --dirty --abbrev=7 --exclude='*')
 SWEEP      := -Pchannel_sweep_tb.
 TRIM       := $(PLOTS)/trim/spec/trim/typical_sample_1/trim.txt
 
@@ -123,52 +124,46 @@ define plots_run
 	echo "plots: $(1) run, $$(( $$(date +%s) - start )) s"
 endef
 
+# doc/NAME.png from scripts/NAME.gp, the second argument naming its
+# tables. gnuplot only warns about a column it cannot find and draws the
+# rest, so every table is checked for the columns read before it runs.
+define plots_draw
+	gnuplot -e "output = 'doc/$(1).png'; run = '$(PLOTS_RUN)'; $(2)" scripts/$(1).gp
+endef
+
 # A gain run ends one IF period after its settling, and one at 1 MHz
 # would take half as long again as one at 2 MHz, so the IF sweep starts
 # at 2 MHz. The trim run takes two mismatch draws and the first
 # is drawn, because without mismatch the I and Q outputs trim alike. The
 # compression points come from doc/compression.rst (make compression).
 plots: all layout
+	@command -v gnuplot >/dev/null || { echo "plots: gnuplot is missing (Debian package gnuplot-nox)"; exit 1; }
+	@test -f doc/compression.rst || { echo "plots: doc/compression.rst is missing, make compression writes it"; exit 1; }
 	@rm -rf $(PLOTS)
 	@mkdir -p $(PLOTS)
 	$(call plots_run,model,model --corner typical -j 1)
 	$(call plots_run,gain,gain --corner typical --samples 0 --at fif=$(PLOTS_IF) -j $(PLOTS_JOBS),missed_rows)
 	$(call plots_run,trim,trim --corner typical --samples 2 -j $(PLOTS_JOBS))
-	tclsh scripts/plot.tcl figures $(PLOTS)/model.log "model typical" \
+	tclsh scripts/tables.tcl figures $(PLOTS)/model.log "model typical" \
 	    ron_ohm window_pct rf_ohm cf_pf tia_gain tia_pole_mhz out_sat_v out_knee >$(PLOTS)/model.txt
-	tclsh scripts/plot.tcl figures $(PLOTS)/gain.log "gain typical" \
+	tclsh scripts/tables.tcl figures $(PLOTS)/gain.log "gain typical" \
 	    conv_gain_db gain_i_db gain_q_db >$(PLOTS)/gain.txt
+	tclsh scripts/tables.tcl record doc/compression.rst "1 Gain against input level" \
+	    aoc_mv power_dbm typical >$(PLOTS)/compression.txt
 	@cat $(PLOTS)/model.txt $(PLOTS)/gain.txt
 	iverilog -g2012 -o $(PLOTS)/channel_sweep.vvp \
 	    $$(awk 'NR == 1 { split($$0, names) } NR == 2 { for (i = 1; i <= NF; i++) print "$(SWEEP)" names[i] "=" $$i }' $(PLOTS)/model.txt) \
 	    model/channel.sv model/channel_sweep_tb.sv >$(PLOTS)/channel_sweep.log 2>&1 \
 	    || { cat $(PLOTS)/channel_sweep.log; exit 1; }
 	vvp -n $(PLOTS)/channel_sweep.vvp +gain=$(PLOTS)/model_gain.txt +level=$(PLOTS)/model_level.txt
-	tclsh scripts/plot.tcl draw doc/gain_if.png \
-	    -title "Conversion gain against IF frequency, typical" \
-	    -x "IF frequency (MHz), RF above the LO, 10 mV at the 50 ohm source" -xlog \
-	    -y "Conversion gain (dB)" -legend bottom-left \
-	    -line $(PLOTS)/model_gain.txt if_mhz gain_db "model" \
-	    -points $(PLOTS)/gain.txt '$$fif / 1e6' conv_gain_db "transistors, extracted core, worse of I and Q"
-	tclsh scripts/plot.tcl draw doc/wakeup_trim.png \
-	    -title "Wake-up and offset trim, typical, mismatch sample 1" -x "Time (us)" \
-	    -y "Differential output (mV)" -legend bottom-left \
-	    -line $(TRIM) '$$time * 1e6' '$$out_i * 1e3' "I, transistors, extracted core" \
-	    -dashed $(TRIM) '$$time * 1e6' '$$out_q * 1e3' "Q, transistors, extracted core" \
-	    -panel -y "Pin (V)" -yrange '-0.2 3.2' \
-	    -line $(TRIM) '$$time * 1e6' pd "pd" \
-	    -dashed $(TRIM) '$$time * 1e6' hold "hold" \
-	    -line $(TRIM) '$$time * 1e6' ready "ready"
-	@test -f doc/compression.rst || { echo "plots: doc/compression.rst is missing, make compression writes it"; exit 1; }
-	tclsh scripts/plot.tcl record doc/compression.rst "1 Gain against input level" \
-	    aoc_mv power_dbm typical >$(PLOTS)/compression.txt
-	tclsh scripts/plot.tcl draw doc/compression.png \
-	    -title "Output against input level, typical, IF 2 MHz" \
-	    -x "Available power at the 50 ohm source (dBm)" -xrange '-45 0' -y "Output tone (dBV, differential peak)" \
-	    -legend bottom-right \
-	    -line $(PLOTS)/model_level.txt power_dbm '20 * log10($$output_mv / 1e3)' "model" \
-	    -dashed $(PLOTS)/model_level.txt power_dbm '20 * log10($$linear_mv / 1e3)' "model, small-signal gain" \
-	    -points $(PLOTS)/compression.txt power_dbm '20 * log10($$aoc_mv / 1e3) + $$typical' "transistors, extracted core, worse of I and Q"
+	tclsh scripts/tables.tcl check $(PLOTS)/model_gain.txt if_mhz gain_db
+	tclsh scripts/tables.tcl check $(PLOTS)/gain.txt fif conv_gain_db
+	tclsh scripts/tables.tcl check $(TRIM) time out_i out_q pd hold ready
+	tclsh scripts/tables.tcl check $(PLOTS)/model_level.txt power_dbm output_mv linear_mv
+	tclsh scripts/tables.tcl check $(PLOTS)/compression.txt power_dbm aoc_mv typical
+	$(call plots_draw,gain_if,model_gain = '$(PLOTS)/model_gain.txt'; gain = '$(PLOTS)/gain.txt')
+	$(call plots_draw,wakeup_trim,trim = '$(TRIM)')
+	$(call plots_draw,compression,model_level = '$(PLOTS)/model_level.txt'; compression = '$(PLOTS)/compression.txt')
 
 clean:
 	rm -rf build

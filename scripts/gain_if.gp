@@ -1,0 +1,18 @@
+# ------------------------------------------------------------------
+# gain_if.gp   conversion gain against IF frequency
+# ------------------------------------------------------------------
+generator = "scripts/gain_if.gp"
+load "scripts/plot_style.gp"
+
+set title "Conversion gain against IF frequency, typical" font ",13"
+set xlabel "IF frequency (MHz), RF above the LO, 10 mV at the 50 ohm source"
+set ylabel "Conversion gain (dB)"
+set logscale x
+set xtics (0.5, 1, 2, 5, 10)
+set mxtics 10
+set autoscale xfix
+set format y "%.1f"
+set key bottom left
+
+plot model_gain using "if_mhz":"gain_db" with lines ls 1 title "model", \
+     gain using (column("fif") / 1e6):"conv_gain_db" with points ls 6 title "transistors, extracted core, worse of I and Q"

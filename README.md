@@ -129,7 +129,9 @@ with its reason; the macro is not signed off while any does.
 
 Other tools: ngspice 45 with XSPICE d_cosim and its Icarus bridge
 (ivlng), Icarus Verilog 13, yosys with read_slang, xschem 3.4, Magic 8.3,
-Netgen, KLayout, and tclsh 8.6 with tcltest.
+Netgen, KLayout, and tclsh 8.6 with tcltest. Only `make plots` needs
+gnuplot (Debian's gnuplot-nox, with the pngcairo terminal), and it stops
+before its first bench where gnuplot is missing. CI does not run it.
 
 One bench runs at one corner while working, for example:
 
@@ -145,7 +147,8 @@ supply ramp with pd held low (doc/vdd_ramp.rst). Both read
 records/records.toml, which holds the crossings as corners and the ramp
 record's own rows. `make compression` runs the gain bench on transistors
 up to 220 mV at the source at every corner (doc/compression.rst), and
-`make plots` runs the benches and the model behind the datasheet's plots.
+`make plots` runs the benches and the model behind the datasheet's plots
+and draws them with gnuplot.
 `RECORDS_JOBS` limits the processes that these targets start.
 `make characteristics RUN="..."` writes the datasheet's table of every
 row (doc/characteristics.rst) from the report of the last `make signoff`.
@@ -161,7 +164,7 @@ The tree is laid out as follows.
 | rtl/ | sequencer RTL |
 | model/ | real-number models of the channel, trim DAC and comparator, with the model's testbenches |
 | flow/ | the sequencer on the kit's stock OpenROAD flow, with its constraints and report scripts |
-| scripts/ | synthesis and SPICE conversion of the sequencer (generators), bench minutes, records, compression record, plots, datasheet table, layout picture |
+| scripts/ | synthesis and SPICE conversion of the sequencer (generators), bench minutes, records, compression record, gnuplot scripts of the plots and their tables, datasheet table, layout picture |
 | layout/ | Magic Tcl script of the drawn core |
 | records/ | configuration and decks of the records kept in doc/ |
 | benches/ | ngspice testbenches, with shared drivers and the tied sequencer view in common/ |
