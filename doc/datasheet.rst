@@ -138,7 +138,7 @@ step and checks this for both clock phases.
 
 The waveforms below are the differential outputs of a trim run at
 typical through the wake-up and the search, for mismatch sample 1
-(make plots, commit 2298560).
+(make plots at commit 9dce89e, whose circuit is that of commit 7d8686c).
 
 .. image:: wakeup_trim.png
 
@@ -162,8 +162,10 @@ fast_hot    ff      1.89 V 105 C   low
 
 The gain against the IF frequency at typical is shown below, from the
 gain bench on transistors and from the channel model with its
-parameters at typical (make plots, commit 2298560). The model reads 0.3
-to 0.5 dB above the transistors from 2 to 12 MHz.
+parameters at typical (make plots at commit 9dce89e, whose circuit is
+that of commit 7d8686c). The model reads 0.33 to 0.55 dB above the
+transistors from 2 to 12 MHz, the figure at 12 MHz interpolated between
+two points of the model's sweep.
 
 .. image:: gain_if.png
 
@@ -262,8 +264,9 @@ fast_hot    -9.43             -11.05
 =========== ================= ===========
 
 The plot below gives the model's output tone at typical against the
-available power at the source, with the transistor points of the same
-record.
+available power at the source (make plots at commit 9dce89e, whose
+circuit is that of commit 7d8686c), with the transistor points of the
+same record.
 
 .. image:: compression.png
 
