@@ -274,19 +274,29 @@ same record.
 =================
 
 The switching core with its four final LO drivers (mixer_core) is drawn
-in Magic by layout/mixer_core.tcl as one row of the four series pairs
-and the drivers, with the four phase lines running the full row so that
-each has the same length and crossings. The figures below come from the
-sign-off of signoff/mixer_core.toml on the layout of commit 66f72e6
-(LVS check).
+in Magic by layout/mixer_core.tcl as one row of four identical groups,
+each a final driver and the series pair it opens. The metal3 tracks run
+the full row in three bands. Every net of one phase (the lo inputs, the
+g gate lines and the outputs) runs between two vss shields, above or
+below the device rows, so each phase crosses the same vertical lines and
+has the same neighbours. The shared nets (rf, run) and the local nets of
+each group run over the devices, and a vdd line closes the last group as
+the next group's first line closes the others. The figures below come
+from the sign-off of signoff/mixer_core.toml on the layout of commit
+369e68b (DRC, LVS and extraction) and from its coupling bench.
 
-=========================== ====================
-Item                        Value
-=========================== ====================
-Core bounding box           210.9 um x 15.2 um
-Core area                   3203 um2
-Extracted wiring            1083 fF
-=========================== ====================
+=================================== ====================
+Item                                Value
+=================================== ====================
+Core bounding box                   212.0 um x 33.3 um
+Core area                           7053 um2
+Extracted wiring                    1608 fF
+Largest phase difference, coupling  0.45 fF (g to vdd)
+=================================== ====================
+
+The shields doubled the core's height (3203 um2 in the layout of commit
+66f72e6, whose tracks lay side by side with a 19.7 fF difference between
+the phases).
 
 .. image:: mixer_core_layout.png
 
