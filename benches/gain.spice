@@ -48,10 +48,17 @@ cqn if_qn 0 1p
 cready ready 0 10f
 
 .control
-* gain_mismatch sets a shorter largest step before including this deck
+* gain_mismatch sets a shorter largest step before including this deck.
+* With the shielded core, a 50 ps largest step read 4.9 deg of I/Q
+* phase error and a DC term of +2.85 mV on Q at typical, and 20 ps read
+* 0.03 deg and 0.11 mV with 18.87 against 18.56 dB, in 464 against
+* 483 s. At slow_cold and fast_hot 20 ps read 19.36 and 17.99 dB,
+* 0.02 and 0.09 deg, against 19.16 and 17.93 dB, 0.22 and 0.08 deg at
+* 50 ps (signoff sim gain at each corner, layout of commit 369e68b and
+* a copy with the 20 ps step).
 if $?largest_step
 else
-  set largest_step = 50p
+  set largest_step = 20p
 end
 tran 5p $&stop $&settle $largest_step
 let out_i = v(if_ip) - v(if_in)
