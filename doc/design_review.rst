@@ -523,3 +523,50 @@ the falling edge of pd and cleared by por_n, and the flow does not time
 it. Its data input is tied high, and por_n releases at 1.25 to 1.57 V,
 before vdd reaches the 1.71 V at which pd may first fall, so only the
 recovery of por_n against that edge bears on it. This is left as it is.
+
+5 Review of the drawn core, the model, the logic and the flow
+=============================================================
+
+The circuit of commit dc37f2e was read after its landing: the extracted
+netlist of mixer_core beside its Magic script, the records of a
+clean-clone CI run and one run of the core_gain deck with the schematic
+core. Its findings and their fixes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - G1
+     - The drawn core was not symmetric between I and Q. Its metal3
+       tracks ran side by side, so lo0 alone lay beside rf (19.7 fF
+       against 0.5 to 1.5 fF), lo270 beside run (20.0 fF) and qn beside
+       nothing but the edge (16.0 fF to vss against 4.6 to 5.0 fF). With
+       no mismatch, the Q output carried -21 to -45 mV of DC in the gain
+       bench, and offset_lo_running read 33.6 to 53.7 mV.
+     - high
+     - Every net of one phase (lo, g, outputs) runs between two vss
+       shields, above or below the device rows, where it crosses only
+       the full-height terminal lines, so each phase crosses the same
+       lines and has the same neighbours. rf, run and the local nets run
+       over the devices with shields beside rf. A vdd line closes the
+       last group. The shields doubled the core's area (3203 to
+       7053 um2).
+     - Row core_phase_coupling: the largest difference between the
+       phases over every relation of an lo, g or output net to rf, run,
+       vdd, vss and the other phases' nets, 19.7 fF before and 0.45 fF
+       after (coupling bench, commit c14b0aa), with tcltest cases and
+       the planted fault lo90_beside_rf (39.3 fF in a patched copy).
+       Rows gain_dc_term and core_dc_term, 3 mV at every corner: at most
+       0.11 and 0.28 mV (gain and core_gain at each corner, layout of
+       commit 369e68b, the gain bench at its new 20 ps largest step;
+       at 50 ps the shielded core read 2.85 mV and 4.9 deg of I/Q phase
+       error at typical, a step error). The extracted core loses 0.28 dB of tone against
+       the schematic core at typical (18.91 against 19.19 dB, core_gain
+       with and without --schematic). trim_lo at typical reads 1.3 to
+       24.0 mV with I and Q of either sign (note "Output offset with the
+       LO running").

@@ -40,17 +40,17 @@ mismatch and trim code zero are:
 =========== ================= ==================
 Corner      gain bench I / Q  core_gain I / Q
 =========== ================= ==================
-typical     -1.02 / +2.85 mV  +0.10 / -0.08 mV
-slow_cold   +0.18 / -0.07 mV  +0.28 / +0.07 mV
-fast_hot    +0.05 / +0.04 mV  +0.15 / +0.12 mV
+typical     +0.11 / -0.10 mV  +0.10 / -0.08 mV
+slow_cold   -0.06 / +0.07 mV  +0.28 / +0.07 mV
+fast_hot    +0.08 / -0.08 mV  +0.15 / +0.12 mV
 =========== ================= ==================
 
 These come from ``signoff sim signoff/pickup_mixer.toml gain`` and
 ``signoff sim signoff/mixer_core.toml core_gain`` at each corner on the
-layout of commit 369e68b. The gain bench's typical run is the one whose
-50 ps step also reads 4.9 deg of I/Q phase error (section 5 of the
-design review), and the gain_mismatch runs at a 10 ps step read no such
-error.
+layout of commit 369e68b, the gain bench with the 20 ps largest step
+that it now takes. With its former 50 ps step the gain bench read
+-1.02 / +2.85 mV and 4.9 deg of I/Q phase error at typical, a step
+error that 20 ps removes (see the gain bench's deck).
 
 4 What is left
 ==============
