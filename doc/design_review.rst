@@ -570,3 +570,19 @@ core. Its findings and their fixes are listed below.
        with and without --schematic). trim_lo at typical reads 1.3 to
        24.0 mV with I and Q of either sign (note "Output offset with the
        LO running").
+   * - G4
+     - The datasheet's plots were drawn by an 874-line PNG writer in Tcl
+       with its own font, where the field uses gnuplot.
+     - low
+     - make plots draws the three plots with gnuplot scripts
+       (scripts/*.gp, pngcairo) and stops before its first bench where
+       gnuplot is missing; the README lists Debian's gnuplot-nox as a
+       tool that only make plots needs, so the target does not install
+       it. The table readers stay as a small Tcl script that also
+       refuses a table without the columns a plot reads, because
+       gnuplot only warns about a missing column and exits 0. The PNG
+       writer and its test are gone.
+     - make plots at commit 9dce89e (circuit of commit 7d8686c) drew
+       the three plots, each naming its generator and that run;
+       tests/meas/tables.test (14 cases). make plots was not run on a
+       clean clone.
