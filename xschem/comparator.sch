@@ -23,12 +23,12 @@ C {devices/lab_pin.sym} 220 -220 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 -250 0 0 {name=l7 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 220 -250 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {clock buffer} 260 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -400 0 0 {name=MCP2 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -400 0 0 {name=MCP2 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 520 -370 0 0 {name=l9 sig_type=std_logic lab=clk_i}
 C {devices/lab_pin.sym} 520 -430 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=l11 sig_type=std_logic lab=clk_b}
 C {devices/lab_pin.sym} 520 -400 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {drives the tail and four reset gates} 560 -410 0 0 0.2 0.2 {}
+T {drives the tail and four reset gates, hvt: off in power-down, where pfet_01v8 leaked 0.26 uA at fast_hot} 560 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -250 0 0 {name=MCN2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -280 0 0 {name=l13 sig_type=std_logic lab=clk_i}
 C {devices/lab_pin.sym} 520 -220 0 0 {name=l14 sig_type=std_logic lab=vss}
@@ -101,19 +101,19 @@ C {devices/lab_pin.sym} 1120 120 0 0 {name=l58 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1080 150 0 0 {name=l59 sig_type=std_logic lab=clk_i}
 C {devices/lab_pin.sym} 1120 150 0 0 {name=l60 sig_type=std_logic lab=vdd}
 T {matches MR3} 1160 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=MI1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -400 0 0 {name=MI1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -370 0 0 {name=l61 sig_type=std_logic lab=xi}
 C {devices/lab_pin.sym} 1420 -430 0 0 {name=l62 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l63 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1420 -400 0 0 {name=l64 sig_type=std_logic lab=vdd}
-T {x and y see the same gate load whatever the SR state} 1460 -410 0 0 0.2 0.2 {}
+T {x and y see the same gate load whatever the SR state, hvt as it is off in power-down} 1460 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -250 0 0 {name=MI2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -280 0 0 {name=l65 sig_type=std_logic lab=xi}
 C {devices/lab_pin.sym} 1420 -220 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 -250 0 0 {name=l67 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1420 -250 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {inverter on x} 1460 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=MI3 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1700 -400 0 0 {name=MI3 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -370 0 0 {name=l69 sig_type=std_logic lab=yi}
 C {devices/lab_pin.sym} 1720 -430 0 0 {name=l70 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1680 -400 0 0 {name=l71 sig_type=std_logic lab=y}
@@ -125,13 +125,13 @@ C {devices/lab_pin.sym} 1720 -220 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1680 -250 0 0 {name=l75 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1720 -250 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {inverter on y} 1760 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -100 0 0 {name=MA1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 -100 0 0 {name=MA1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -70 0 0 {name=l77 sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 1420 -130 0 0 {name=l78 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1380 -100 0 0 {name=l79 sig_type=std_logic lab=yi}
 C {devices/lab_pin.sym} 1420 -100 0 0 {name=l80 sig_type=std_logic lab=vdd}
-T {NOR SR latch holds the decision while clk is low} 1460 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 50 0 0 {name=MA2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {NOR SR latch holds the decision while clk is low, hvt pull-ups for power-down leakage} 1460 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 50 0 0 {name=MA2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 80 0 0 {name=l81 sig_type=std_logic lab=sq}
 C {devices/lab_pin.sym} 1420 20 0 0 {name=l82 sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 1380 50 0 0 {name=l83 sig_type=std_logic lab=sqb}
@@ -149,13 +149,13 @@ C {devices/lab_pin.sym} 1720 80 0 0 {name=l90 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1680 50 0 0 {name=l91 sig_type=std_logic lab=sqb}
 C {devices/lab_pin.sym} 1720 50 0 0 {name=l92 sig_type=std_logic lab=vss}
 T {NOR pull-down} 1760 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -100 0 0 {name=MB1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 -100 0 0 {name=MB1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -70 0 0 {name=l93 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 2020 -130 0 0 {name=l94 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 -100 0 0 {name=l95 sig_type=std_logic lab=xi}
 C {devices/lab_pin.sym} 2020 -100 0 0 {name=l96 sig_type=std_logic lab=vdd}
 T {second NOR, matches MA1} 2060 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 50 0 0 {name=MB2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 50 0 0 {name=MB2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 80 0 0 {name=l97 sig_type=std_logic lab=sqb}
 C {devices/lab_pin.sym} 2020 20 0 0 {name=l98 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1980 50 0 0 {name=l99 sig_type=std_logic lab=sq}
@@ -173,24 +173,24 @@ C {devices/lab_pin.sym} 2320 80 0 0 {name=l106 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2280 50 0 0 {name=l107 sig_type=std_logic lab=sq}
 C {devices/lab_pin.sym} 2320 50 0 0 {name=l108 sig_type=std_logic lab=vss}
 T {NOR pull-down} 2360 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -400 0 0 {name=MO1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2000 -400 0 0 {name=MO1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -370 0 0 {name=l109 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2020 -430 0 0 {name=l110 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 -400 0 0 {name=l111 sig_type=std_logic lab=sqb}
 C {devices/lab_pin.sym} 2020 -400 0 0 {name=l112 sig_type=std_logic lab=vdd}
-T {drives the kit buffer at the top level} 2060 -410 0 0 0.2 0.2 {}
+T {drives the kit buffer at the top level, hvt for power-down leakage} 2060 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -250 0 0 {name=MO2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -280 0 0 {name=l113 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2020 -220 0 0 {name=l114 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1980 -250 0 0 {name=l115 sig_type=std_logic lab=sqb}
 C {devices/lab_pin.sym} 2020 -250 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {output inverter} 2060 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 -400 0 0 {name=MD1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2300 -400 0 0 {name=MD1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -370 0 0 {name=l117 sig_type=std_logic lab=dummy}
 C {devices/lab_pin.sym} 2320 -430 0 0 {name=l118 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2280 -400 0 0 {name=l119 sig_type=std_logic lab=sq}
 C {devices/lab_pin.sym} 2320 -400 0 0 {name=l120 sig_type=std_logic lab=vdd}
-T {dummy load keeps the SR latch symmetric} 2360 -410 0 0 0.2 0.2 {}
+T {dummy load keeps the SR latch symmetric, hvt as MO1} 2360 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 -250 0 0 {name=MD2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -280 0 0 {name=l121 sig_type=std_logic lab=dummy}
 C {devices/lab_pin.sym} 2320 -220 0 0 {name=l122 sig_type=std_logic lab=vss}

@@ -311,24 +311,24 @@ C {devices/lab_pin.sym} 4920 230 0 0 {name=l181 sig_type=std_logic lab=taila}
 C {devices/lab_pin.sym} 4880 200 0 0 {name=l182 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 4920 200 0 0 {name=l183 sig_type=std_logic lab=vdd}
 T {OTA tail 80 uA (2 x MB2)} 4960 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4900 360 0 0 {name=MSTA W=20 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4900 360 0 0 {name=MSTA W=20 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 4920 330 0 0 {name=l184 sig_type=std_logic lab=taila}
 C {devices/lab_pin.sym} 4920 390 0 0 {name=l185 sig_type=std_logic lab=ctaila}
 C {devices/lab_pin.sym} 4880 360 0 0 {name=l186 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 4920 360 0 0 {name=l187 sig_type=std_logic lab=vdd}
-T {opens the tail in power-down (leakage at 105 C)} 4960 350 0 0 0.2 0.2 {}
+T {opens the tail in power-down, hvt: pfet_01v8 leaked 0.2 uA at fast_hot} 4960 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4900 520 0 0 {name=MTR W=160 L=1 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4920 490 0 0 {name=l188 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 4920 550 0 0 {name=l189 sig_type=std_logic lab=tailr}
 C {devices/lab_pin.sym} 4880 520 0 0 {name=l190 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 4920 520 0 0 {name=l191 sig_type=std_logic lab=vdd}
 T {OTA tail 80 uA (2 x MB2)} 4960 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4900 680 0 0 {name=MSTR W=20 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4900 680 0 0 {name=MSTR W=20 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 4920 650 0 0 {name=l192 sig_type=std_logic lab=tailr}
 C {devices/lab_pin.sym} 4920 710 0 0 {name=l193 sig_type=std_logic lab=ctailr}
 C {devices/lab_pin.sym} 4880 680 0 0 {name=l194 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 4920 680 0 0 {name=l195 sig_type=std_logic lab=vdd}
-T {opens the tail in power-down (leakage at 105 C)} 4960 670 0 0 0.2 0.2 {}
+T {opens the tail in power-down, hvt: pfet_01v8 leaked 0.2 uA at fast_hot} 4960 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 4900 840 0 0 {name=RDEG W=1 L=7 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4900 810 0 0 {name=l196 sig_type=std_logic lab=ctaila}
 C {devices/lab_pin.sym} 4900 870 0 0 {name=l197 sig_type=std_logic lab=ctailr}
