@@ -23,12 +23,12 @@ C {devices/lab_pin.sym} 220 -220 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 -250 0 0 {name=l7 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 220 -250 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {clock buffer} 260 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -400 0 0 {name=MCP2 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -400 0 0 {name=MCP2 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -370 0 0 {name=l9 sig_type=std_logic lab=clk_i}
 C {devices/lab_pin.sym} 520 -430 0 0 {name=l10 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 480 -400 0 0 {name=l11 sig_type=std_logic lab=clk_b}
 C {devices/lab_pin.sym} 520 -400 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {drives the tail and four reset gates, hvt: off in power-down, where pfet_01v8 leaked 0.26 uA at fast_hot} 560 -410 0 0 0.2 0.2 {}
+T {drives the tail and four reset gates, L 0.5 because L 0.15 leaked 0.26 uA in power-down at fast_hot} 560 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 -250 0 0 {name=MCN2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -280 0 0 {name=l13 sig_type=std_logic lab=clk_i}
 C {devices/lab_pin.sym} 520 -220 0 0 {name=l14 sig_type=std_logic lab=vss}
