@@ -570,6 +570,26 @@ core. Its findings and their fixes are listed below.
        with and without --schematic). trim_lo at typical reads 1.3 to
        24.0 mV with I and Q of either sign (note "Output offset with the
        LO running").
+   * - G3
+     - The power-down current at fast_hot settled near 4.3 uA and read
+       4.92 uA in the powerdown bench's window against 5 uA, a margin of
+       14%, and it had never been broken down by device.
+     - medium
+     - Broken down at fast_hot (note "Power-down current by device"):
+       the lvt PMOS head and tail sources leak almost nothing, since
+       their drains sit at vdd. The leak is the TIA's stage-2 PMOS
+       (543 nA each in the window), the TIA tail switches (197 nA each)
+       and the comparators' standard-threshold PMOS devices. The tail
+       switches and the comparators' PMOS devices that are off in
+       power-down are hvt, and the comparator's clock driver is drawn at
+       L 0.5 um, because as an hvt device it reshuffled the fixed
+       mismatch draws.
+     - Row pd_current_margin, 3.5 uA at fast_hot: 2.61 uA (signoff sim
+       powerdown --corner fast_hot, commit b177bec). The short benches
+       of the TIA, bias, vcm buffer and comparator at the three corners
+       and the gain bench at typical and slow_cold stayed met
+       (comparator_decision 5.17, 9.20 and 3.64 ns against 4.57, 8.08
+       and 3.34 ns before).
    * - G4
      - The datasheet's plots were drawn by an 874-line PNG writer in Tcl
        with its own font, where the field uses gnuplot.
