@@ -10,6 +10,11 @@ gates_smoke: synthesised sequencer wakes on time on kit transistors
 .include $ROOT/build/logic/sequencer_gates.spice
 .param vdd=1.8
 
+* KLU in place of Sparse cut the CPU time from 111 to 86 s with the same
+* 3892 time points and every measure unchanged (scratch copies of this
+* deck as tclsh tests/rtl/run.tcl gates_smoke writes it, commit 7d8686c)
+.options klu
+
 * supplies and stimulus
 vvdd  vdd   0 {vdd}
 vclk  clk   0 pulse(0 {vdd} 0 100p 100p 31.15n 62.5n)
