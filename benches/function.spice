@@ -10,6 +10,17 @@
 .param stop=2.9u window={1/fif}
 .csparam flo={flo} fif={fif} aoc={aoc} fclk={fclk} pd_fall={pd_fall} stop={stop} window={window}
 
+* The LO pins carry sines until 1.9 us after pd falls, 140 ns before
+* lo_en releases the LO chains, and the buffered pulses from then on. The
+* pulse edges set the steps through the whole trim, where the gated
+* chains pass nothing on. The run at typical took 1235 s of CPU time
+* against 2034 s (89728 against 146591 time points) and read 19.05
+* against 19.04 dB, 12.02 mW both times and a ready error of 1.43
+* against 1.33 mV (signoff sim signoff/pickup_mixer.toml function
+* --corner typical, commit 7d8686c and this deck). Pulses without
+* breakpoints (tanh of a sine into the buffers) took 2121 s.
+xlo lo_0 lo_90 lo_180 lo_270 vdrv 0 lo_drive_quiet flo={flo} quiet={pd_fall + 1.9u}
+
 .control
 * The output step sets the record grid. The LO pulse corners are
 * breakpoints that keep the steps short, so a 200 ps limit in place of

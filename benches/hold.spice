@@ -10,6 +10,9 @@
 .param stop={pd_fall + 2.1u}
 .csparam fclk={fclk} pd_fall={pd_fall} stop={stop}
 
+* LO from the start, with real edges through the trim
+xlo lo_0 lo_90 lo_180 lo_270 vdrv 0 lo_drive flo={flo}
+
 .control
 tran 50p $&stop 0 200p
 let out_i = v(if_ip) - v(if_in)

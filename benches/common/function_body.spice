@@ -21,9 +21,8 @@ vdd  vdd  0 {vdd}
 vdrv vdrv 0 {vdd}
 xclk clk vdrv 0 clk_drive fclk={fclk}
 xpd  pd  vdrv 0 pd_drive fall={pd_fall}
-xlo  lo_0 lo_90 lo_180 lo_270 vdrv 0 lo_drive flo={flo}
 
-* LO and tone run from the start, as in use
+* The decks drive the LO pins. The tone runs from the start, as in use.
 vrf rf_src 0 sin(0 {aoc} {flo + fif})
 rs  rf_src rf_in 50
 
