@@ -61,10 +61,18 @@ test-meas:
 	tclsh tests/run_meas.tcl
 
 # Only a last line SIGNOFF PASS is signed off; OPEN leaves pending rows.
-# The configurations run side by side, so the cores left idle by the
-# drawn core's short run go to the channel's benches. Each one runs to
-# its end even when another fails, the bench minutes are printed after a
-# failed run too, and the target then fails.
+# The configurations run side by side, each one to its end even when
+# another fails, the bench minutes are printed after a failed run too,
+# and the target then fails.
+#
+# By default signoff gives each configuration every core, so the two
+# configurations and the tests asked for up to 18 at once on 8 cores and
+# every run's minutes grew. The drawn core's configuration takes one core
+# (13.1 minutes and 13.1 CPU minutes on a shared machine, signoff run -j 1
+# signoff/mixer_core.toml after commit 2eb863f), and the channel's takes
+# them all, so no core idles once the drawn core is done.
+SIGNOFF_JOBS_mixer_core := 1
+
 signoff: all layout
 	@rm -rf build/status
 	@mkdir -p build/status
@@ -78,8 +86,8 @@ signoff: all layout
 
 # the exit status is kept for the target above, which reads it
 $(SIGNOFFS): signoff-%:
-	@echo "signoff run signoff/$*.toml"
-	@signoff run signoff/$*.toml; echo $$? >build/status/$*
+	@echo "signoff run$(SIGNOFF_JOBS_$*:%= -j %) signoff/$*.toml"
+	@signoff run$(SIGNOFF_JOBS_$*:%= -j %) signoff/$*.toml; echo $$? >build/status/$*
 
 # ------------------------------------------------------------------
 # Records kept in doc/, outside CI
