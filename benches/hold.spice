@@ -4,14 +4,19 @@
 * ------------------------------------------------------------------
 .include common/function_body.spice
 
+* LO pulses from the start, with real edges through the trim. The
+* instance stays between the pins and the macro, as in earlier runs. A
+* netlist with it after the macro and one more driver defined but unused
+* read 1.66 in place of 2.08 mV in typical sample 1.
+xlo  lo_0 lo_90 lo_180 lo_270 vdrv 0 lo_drive flo={flo}
+
+.include common/function_macro.spice
+
 * The same run as the function bench, ended 75 ns after the LO is
 * released, 2.03 us after pd falls, since the hold offset is read in
 * the clock cycle before.
 .param stop={pd_fall + 2.1u}
 .csparam fclk={fclk} pd_fall={pd_fall} stop={stop}
-
-* LO from the start, with real edges through the trim
-xlo lo_0 lo_90 lo_180 lo_270 vdrv 0 lo_drive flo={flo}
 
 .control
 tran 50p $&stop 0 200p
