@@ -100,3 +100,30 @@ reads as follows.
 
 The 10 ps step stays within 0.01 deg and 0.02 dB of 5 ps, while 20 ps
 loses 0.13 dB of gain, so gain_mismatch takes 10 ps.
+
+4 The gain bench on the shielded core
+=====================================
+
+Once the core was redrawn with its phase nets between vss shields, the
+gain bench at its 50 ps largest step and reltol 3e-3 read 4.9 deg of
+I/Q phase error, a DC term of +2.85 mV on Q and 18.56 dB at typical,
+while the core_gain deck read 0.05 deg and two gain_mismatch draws at
+10 ps read 0.02 and 0.23 deg. The table below gives the gain bench at
+each step on the layout of commit 369e68b (``signoff sim
+signoff/pickup_mixer.toml gain`` on the commit and on a copy with the
+step changed).
+
+========== ============ =========== ============ ============
+Corner     Step         Gain        I/Q phase    Run
+========== ============ =========== ============ ============
+typical    50 ps        18.56 dB    4.88 deg     483 s
+typical    20 ps        18.87 dB    0.03 deg     464 s
+slow_cold  50 ps        19.16 dB    0.22 deg     386 s
+slow_cold  20 ps        19.36 dB    0.02 deg     490 s
+fast_hot   50 ps        17.93 dB    0.08 deg     388 s
+fast_hot   20 ps        17.99 dB    0.09 deg     476 s
+========== ============ =========== ============ ============
+
+The gain bench now takes 20 ps. The power-down change of commit b177bec
+read 1.21 deg at slow_cold at 50 ps on the former core, and the merged
+circuit (commit 07dddab) reads 0.02 deg and 19.38 dB there at 20 ps.
