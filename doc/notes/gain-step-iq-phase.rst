@@ -111,10 +111,10 @@ while the core_gain deck read 0.05 deg and two gain_mismatch draws at
 10 ps read 0.02 and 0.23 deg. The table below gives the gain bench at
 each step on the layout of commit 369e68b (``signoff sim
 signoff/pickup_mixer.toml gain`` on the commit and on a copy with the
-step changed).
+step changed, each run's wall time on the shared machine).
 
 ========== ============ =========== ============ ============
-Corner     Step         Gain        I/Q phase    Run
+Corner     Step         Gain        I/Q phase    Wall time
 ========== ============ =========== ============ ============
 typical    50 ps        18.56 dB    4.88 deg     483 s
 typical    20 ps        18.87 dB    0.03 deg     464 s
