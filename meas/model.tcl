@@ -12,11 +12,17 @@ namespace eval model {
     variable coupling_farad 20e-12
 
     # Gain run: settle, window in IF periods and largest step. At typical
-    # these read within 0.02 dB of the gain bench's 400 ns and one period,
-    # and the step is set by the LO edges, so 100 ps reads as 50 ps.
+    # these read within 0.02 dB of the gain bench's 400 ns and one period.
+    # With the shielded core a 100 ps step read Q 0.51 dB under I at
+    # typical and 0.48 dB at slow_cold, a step error like the gain
+    # bench's at 50 ps, so the run takes the gain bench's 20 ps. There I
+    # and Q agree within 0.04 dB, and the model's gain error reads 0.34,
+    # 0.62 and 0.66 dB at typical, slow_cold and fast_hot against 0.99,
+    # 0.88 and 0.73 dB (signoff sim model at each corner, commit d6d1067
+    # and its clean-clone CI run).
     variable settle  100n
     variable span    0.5
-    variable largest 100p
+    variable largest 20p
 
     # compression levels fitted by the model's limiter, in dB
     variable first_level  1.0
