@@ -570,6 +570,24 @@ core. Its findings and their fixes are listed below.
        with and without --schematic). trim_lo at typical reads 1.3 to
        24.0 mV with I and Q of either sign (note "Output offset with the
        LO running").
+   * - G2
+     - CI took 60 minutes in the project's own run and 72.8 minutes in a
+       clean-clone run, and the longest benches started late, since
+       sign-off starts them in the order of the rows.
+     - medium
+     - The locked file lists the rows of the longest benches first.
+       The function bench drives the LO pins with sines until 140 ns
+       before lo_en releases the chains, and with the buffered pulses
+       from then on, because the pulse edges set the steps through the
+       whole trim while the gated chains pass nothing on (its run at
+       typical took 1235 against 2034 s of CPU time and read 19.05
+       against 19.04 dB). The hold bench keeps square edges through the
+       trim, since its row is about the LO park. The drawn core's
+       configuration runs on one core beside the channel's, which takes
+       them all, so the two no longer ask for 16 processes on 8 cores.
+       gates_smoke takes KLU (111 to 86 s).
+     - Bench minutes printed by CI. @G2RUN@ Open: over the 45-minute
+       aim.
    * - G3
      - The power-down current at fast_hot settled near 4.3 uA and read
        4.92 uA in the powerdown bench's window against 5 uA, a margin of
