@@ -70,21 +70,16 @@ cuts off in power-down; their wide PMOS would otherwise leak most of the
 power-down current at the fast corner.
 
 After pd rises the supply current falls over several microseconds, as
-the gates of the TIA's NMOS input pair lose the charge of their 5 pF
-coupling capacitors. The table below gives the current at fast_hot
-(1.89 V, 105 C), where it is highest. The first row is the powerdown
-bench (signoff sim powerdown --corner fast_hot, bench of commit
-8a1b3d2), the others a scratch copy of that bench as in the CI run of
-commit 60173e6 with the LO started 6 us after pd rose.
-
-=================================== ==========
-After pd rises                      Current
-=================================== ==========
-1.2 to 1.3 us, LO running (row)      4.92 uA
-1.0 to 1.5 us, LO off                4.94 uA
-6.0 to 6.5 us, LO running            4.41 uA
-settled, extrapolated                about 4.3 uA
-=================================== ==========
+the TIA outputs and the gates of the TIA's NMOS input pair lose their
+charge. The current is the leakage of off devices, most of it the TIA's
+stage-2 PMOS and the comparators' PMOS devices (note "Power-down current
+by device"). The TIA tail switches and the comparators' PMOS devices
+that are off in power-down are hvt for this reason. The powerdown bench
+reads 2.61 uA at fast_hot (1.89 V, 105 C), where it is highest, 1.2 to
+1.3 us after pd rises with the LO running, and 0.52 and 0.41 uA at
+typical and slow_cold (clean-clone CI run named in the README). Before
+the hvt devices the same bench read 4.92 uA at fast_hot, settling
+towards about 4.3 uA.
 
 5 Wake-up procedure
 ===================
@@ -180,8 +175,11 @@ samples a corner) and trim_injected (known offsets of about +-20, +-45
 and +-60 mV drawn through a 20 kohm kit resistor into one TIA input) in
 the table of section 6 give it over the mismatch and the injected
 cases. The offset with the LO running (offset_lo_running, 10 samples at
-typical) is larger, since the trim is made with the LO parked. It is a
-stretch row, reported and not gated.
+typical) is larger, since the trim is made with the LO parked and
+mismatch of the TIA's input pair, the switches and the LO edges makes
+more offset while the LO runs. It reads 2.95 to 21.38 mV with I and Q of
+either sign (note "Output offset with the LO running"). It is a stretch
+row, reported and not gated.
 
 8 Channel model
 ===============

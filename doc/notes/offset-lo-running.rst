@@ -56,7 +56,7 @@ error that 20 ps removes (see the gain bench's deck).
 ==============
 
 ``signoff sim signoff/pickup_mixer.toml trim_lo --corner typical`` on
-the same layout read the ten samples below. The codes are those of the
+the same layout (commit 630022a) read the ten samples below. The codes are those of the
 parked trim (32 is a magnitude of zero with the sign bit set).
 
 ====== ========= ========= ====== ======
@@ -75,7 +75,9 @@ Sample I (mV)    Q (mV)    code I code Q
 ====== ========= ========= ====== ======
 
 The worse of I and Q now reads 1.3 to 24.0 mV, against 33.6 to 53.7 mV
-before. I and Q spread about zero with either sign, so what is left is
+before. The clean-clone CI run of commit d6d1067, whose comparators took
+hvt devices for the power-down current, read 2.95 to 21.38 mV over the
+same ten samples. I and Q spread about zero with either sign, so what is left is
 mismatch, and four samples still exceed 8 mV. Two sources are likely.
 The TIA's input offset sees a higher noise gain at the running core's
 low source impedance than at the parked core's open inputs, and
