@@ -586,7 +586,13 @@ core. Its findings and their fixes are listed below.
        configuration runs on one core beside the channel's, which takes
        them all, so the two no longer ask for 16 processes on 8 cores.
        gates_smoke takes KLU (111 to 86 s).
-     - Bench minutes printed by CI. @G2RUN@ Open: over the 45-minute
+     - Bench minutes printed by CI. The clean-clone CI run of commit f9eefad
+       passed in 52.5 minutes with 357 bench-minutes (function 65.8,
+       longest run 22.9, trim_lo 61.2, powerdown 51.1, trim 33.4,
+       gain_mismatch 31.4, hold 27.1), and that of commit d6d1067 in
+       50.4 minutes. The own rows' hold and gain_mismatch runs start
+       about 31 minutes in, after every locked row's bench, and the
+       planted faults run after them. Open: over the 45-minute
        aim.
    * - G3
      - The power-down current at fast_hot settled near 4.3 uA and read

@@ -44,61 +44,75 @@ The blocks are listed below.
 
 mixer_core is drawn and extracted; every other block is a schematic with
 estimated wire loads. Every bench of the macro simulates the extracted
-core, and the core's own configuration checks its DRC, LVS and gain.
-Each figure names the run that made it.
+core, and the core's own configuration checks its DRC, LVS, gain, DC
+term and the phase symmetry of its extracted coupling. Each figure names
+the run that made it.
 
 The figures below come from the whole `.ci/run` on a clean clone of commit
-f39bd56 with an empty HOME (2026-12-24, 60 minutes on 8 cores), read from
-its report and post logs, unless a row names another run. mixer_core ended
-SIGNOFF PASS. pickup_mixer ended SIGNOFF PASS, with all three planted faults caught. doc/characteristics.rst
-gives every row at each corner from the same run.
+f9eefad with an empty HOME (2026-12-25, 52.5 minutes on 8 cores), read
+from its report and post logs, unless a row names another run. mixer_core
+ended SIGNOFF PASS with both planted faults caught. pickup_mixer ended
+SIGNOFF PASS, with all three planted faults caught.
 
 | Row | typical | slow_cold | fast_hot | Limit | Source |
 |---|---|---|---|---|---|
-| conv_gain (gain bench) | 18.85 dB | 19.39 dB | 18.05 dB | at least 16 dB | extracted core |
-| conv_gain_extracted (core_gain bench) | 18.83 dB | 18.99 dB | 18.41 dB | at least 16 dB | extracted core |
-| function (woken, trimmed, receiving) | 19.04 dB | 19.69 dB | 18.11 dB | at least 16 dB | extracted core |
-| active_power | 12.02 mW | | | at most 20 mW, at typical | extracted core |
-| function_ready_settled (mean of 4 LO periods) | 1.33 mV | 0.28 mV | 0.11 mV | at most 10 mV | extracted core |
-| LO ripple at the outputs (reported, rms) | 15.6 mV | 9.7 mV | 20.3 mV | no limit | extracted core |
-| function_hold_offset (2 samples, hold bench) | 0.30 and 2.08 mV | | | at most 8 mV | extracted core |
+| conv_gain (gain bench) | 18.88 dB | 19.38 dB | 18.00 dB | at least 16 dB | extracted core |
+| conv_gain_extracted (core_gain bench) | 18.92 dB | 18.79 dB | 18.31 dB | at least 16 dB | extracted core |
+| core_phase_coupling (largest difference between phases) | 0.46 fF | | | at most 0.5 fF | extracted core |
+| gain_dc_term (gain bench, no mismatch, code zero) | 0.11 mV | 0.08 mV | 0.08 mV | at most 3 mV | extracted core |
+| core_dc_term (core_gain bench) | 0.10 mV | 0.18 mV | 0.16 mV | at most 3 mV | extracted core |
+| function (woken, trimmed, receiving) | 18.90 dB | 19.49 dB | 18.01 dB | at least 16 dB | extracted core |
+| active_power | 12.23 mW | | | at most 20 mW, at typical | extracted core |
+| function_ready_settled (mean of 4 LO periods) | 0.57 mV | 0.32 mV | 0.35 mV | at most 10 mV | extracted core |
+| LO ripple at the outputs (reported, rms) | 15.7 mV | 9.7 mV | 20.4 mV | no limit | extracted core |
+| function_hold_offset (2 samples, hold bench) | 1.81 and 2.85 mV | | | at most 8 mV | extracted core |
 | wakeup (every trim sample) | 2.151 us | 2.151 us | 2.151 us | at most 3 us | extracted core |
-| pd_current (1.2 us after pd rises, an upper bound) | 0.52 uA | 0.41 uA | 4.92 uA | at most 5 uA | extracted core |
-| offset_trimmed (20 samples a corner) | up to 2.57 mV | up to 2.72 mV | up to 2.96 mV | at most 8 mV | extracted core |
-| trim_injected (+-20, +-45, +-60 mV) | up to 0.71 mV | up to 0.76 mV | up to 1.00 mV | at most 8 mV | extracted core |
-| ip1db (channel model) | -10.92 dBm | -10.41 dBm | -11.05 dBm | at least -18 dBm | model, parameters from the extracted core |
-| model_gain_match | 0.52 dB | 0.26 dB | 0.74 dB | at most 1 dB | model against extracted core |
+| pd_current (1.2 us after pd rises, an upper bound) | 0.52 uA | 0.41 uA | 2.61 uA | at most 5 uA | extracted core |
+| pd_current_margin | | | 2.61 uA | at most 3.5 uA, at fast_hot | extracted core |
+| offset_trimmed (20 samples a corner) | up to 2.85 mV | up to 2.71 mV | up to 2.51 mV | at most 8 mV | extracted core |
+| trim_injected (+-20, +-45, +-60 mV) | up to 0.80 mV | up to 0.97 mV | up to 0.91 mV | at most 8 mV | extracted core |
+| ip1db (channel model) | -10.78 dBm | -10.24 dBm | -10.94 dBm | at least -18 dBm | model, parameters from the extracted core |
+| model_gain_match | 0.34 dB | 0.62 dB | 0.66 dB | at most 1 dB | model against extracted core |
 | input 1 dB compression on transistors (make compression, commit 05f367d) | -10.17 dBm | -11.49 dBm | -9.43 dBm | no limit | extracted core |
-| comparator_offset (sigma of 30 samples) | 0.93 mV | | | at most 1.5 mV | schematic |
-| comparator_decision (1 mV) | 4.57 ns | 8.08 ns | 3.34 ns | at most 20 ns | schematic |
-| lo_window | 21.88% | 21.03% | 22.60% | at most 25% | extracted core |
-| lo_overlap | -70.4 ps | -89.5 ps | -54.0 ps | at most 0 ps | extracted core |
+| comparator_offset (sigma of 30 samples) | 0.94 mV | | | at most 1.5 mV | schematic |
+| comparator_decision (1 mV) | 5.18 ns | 9.20 ns | 3.64 ns | at most 20 ns | schematic |
+| lo_window | 21.39% | 20.40% | 22.22% | at most 25% | extracted core |
+| lo_overlap | -83.1 ps | -105.9 ps | -64.0 ps | at most 0 ps | extracted core |
 | tia_loop phase margin | 67.9 deg | 62.4 deg | 69.9 deg | at least 45 deg | schematic |
-| cm_loop phase margin | 66.0 deg | 60.9 deg | 62.1 deg | at least 45 deg | schematic |
-| vcm_loop phase margin | 70.1 deg | 85.3 deg | 57.4 deg | at least 45 deg | schematic |
+| cm_loop phase margin | 65.9 deg | 60.7 deg | 62.0 deg | at least 45 deg | schematic |
+| vcm_loop phase margin | 70.5 deg | 85.9 deg | 57.8 deg | at least 45 deg | schematic |
 | bias start-up to 2% | 127 ns | 267 ns | 85 ns | at most 1000 ns | schematic |
-| iq_phase_mismatch (3 samples, 10 ps step) | 0.119 to 0.133 deg | | | at most 2 deg | extracted core |
-| iq_phase (stretch, 50 ps step) | 0.24 deg | 0.45 deg | 0.04 deg | at most 2 deg | extracted core |
+| iq_phase_mismatch (3 samples, 10 ps step) | 0.026 to 0.222 deg | | | at most 2 deg | extracted core |
+| iq_phase (stretch, 20 ps step) | 0.04 deg | 0.02 deg | 0.09 deg | at most 2 deg | extracted core |
 | nf_dsb (stretch, estimate from .noise) | 7.1 dB | 5.8 dB | 8.5 dB | at most 12 dB | schematic |
-| offset_lo_running (stretch, 10 samples) | 33.6 to 53.7 mV | | | no limit | extracted core |
+| offset_lo_running (stretch, 10 samples) | 2.95 to 21.38 mV | | | no limit | extracted core |
 | sequencer_bench, sequencer_reset (Icarus) | 0 failures, 0 unknowns | | | at most 0 | RTL |
 | sequencer_route, setup and hold slack (stock flow, slow and fast) | 0, 8.64 ns, 0.27 ns | | | 0, at least 0 | OpenROAD flow |
-| core_area (reported) | 3203 um2 | | | no limit | layout |
+| core_area (reported) | 7053 um2 | | | no limit | layout |
 
-The iq_phase stretch row reads the gain bench, whose 50 ps largest step
-leaves part of a degree of phase error on the extracted core; the row
-iq_phase_mismatch runs the same deck at 10 ps (note "I/Q phase error set
-by the gain bench's step"). The power-down figure is taken while the
-current still decays towards about 4.3 uA at fast_hot (note "Power-down
-current after pd rises").
+The core's phase nets run between vss shields, which doubled its area
+(3203 um2 before) and cut the largest difference between the phases in
+its extracted coupling from 19.7 to 0.46 fF. The extracted core loses
+0.28 dB of tone against the schematic core at typical (18.91 against
+19.19 dB, `signoff sim signoff/mixer_core.toml core_gain --corner
+typical` with and without `--schematic`, layout of commit 369e68b). The
+offset with the LO running is now mismatch of either sign rather than a
+Q term of one sign (note "Output offset with the LO running"). The gain
+bench takes a 20 ps largest step, since 50 ps read 4.9 deg of I/Q phase
+error on the shielded core (note "I/Q phase error set by the gain
+bench's step"). The power-down figure is taken while the current still
+decays (note "Power-down current after pd rises"), and its breakdown by
+device is in note "Power-down current by device".
 
-CI took 60 minutes, over its 45-minute aim. Its benches took 408 CPU
-minutes (function 93.6, trim_lo 65.9, powerdown 49.6, trim 48.4,
-gain_mismatch 42.1, hold 34.9, gain 21.0, model 11.1), so the 8 cores
-were busy nearly to the end, and the planted faults ran after the last
-bench. function, trim_lo, powerdown and hold, whose decks did not
-change, took 23 to 49% more CPU time than in the 46-minute CI run of
-commit a19f3ff, made on this project's machine in an earlier session. The tests ran beside the sign-off.
+CI took 52.5 minutes, over its 45-minute aim. Its benches took 357
+minutes, summed from the wall time of each run (function 65.8 with a
+22.9-minute longest run, trim_lo 61.2, powerdown 51.1, trim 33.4,
+gain_mismatch 31.4, hold 27.1, core_gain 23.5, gain 19.6), and the
+planted faults took 7.5 minutes after the last bench. The own rows'
+hold and gain_mismatch runs start only after every locked row's bench,
+about 31 minutes in, and end the sign-off. The clean-clone run of commit
+d6d1067, before the model bench took its 20 ps step, took 50.4 minutes.
+The tests ran beside the sign-off.
 
 Where a row reads "up to", the report gives the worst case and the range.
 The crossings of the specification's ranges are kept in doc/crossings.rst
