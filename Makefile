@@ -69,9 +69,21 @@ test-meas:
 # configurations and the tests asked for up to 18 at once on 8 cores and
 # every run's minutes grew. The drawn core's configuration takes one core
 # (13.1 minutes and 13.1 CPU minutes on a shared machine, signoff run -j 1
-# signoff/mixer_core.toml after commit 2eb863f), and the channel's takes
-# them all, so no core idles once the drawn core is done.
+# signoff/mixer_core.toml after commit 2eb863f; its runs in the
+# clean-clone CI run of commit f9eefad still went two at a time), and
+# the channel's takes them all and one more (below), so no core idles
+# once the drawn core is done.
 SIGNOFF_JOBS_mixer_core := 1
+#
+# signoff runs a configuration's planted faults side by side, each with
+# its share of the jobs rounded down: with 8 jobs each of the channel's
+# three faults ran -j 2, and tia_narrow_rf took 7.5 minutes for the model
+# bench's three corners, two at a time (clean-clone CI run of commit
+# f9eefad). With one job more than there are cores, each fault runs -j 3
+# on 8 cores (run.log.cmd of each fault, signoff run --only faults -j 9),
+# so the three corners run at once. The extra job costs the benches
+# before it little, since they keep every core busy either way.
+SIGNOFF_JOBS_pickup_mixer := $(shell expr $$(nproc) + 1)
 
 signoff: all layout
 	@rm -rf build/status

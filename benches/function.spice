@@ -11,37 +11,6 @@
 .param stop=2.9u window={1/fif}
 .csparam flo={flo} fif={fif} aoc={aoc} fclk={fclk} pd_fall={pd_fall} stop={stop} window={window}
 
-* Each pin carries a full-swing sine with the pulse's mid-supply
-* crossings, added after its buffer while the buffer is held low. The
-* pulses take over at the next whole LO period, in the middle of each
-* phase's low half where the sine is at 0 V.
-.subckt lo_drive_quiet lo_0 lo_90 lo_180 lo_270 vdd vss
-+ params: flo=433.92e6 quiet=0 edge=50p
-.param first={ceil(quiet * flo) / flo}
-vp0   s0   vss pulse(0 {vdd} {first}                 {edge} {edge} {0.5/flo-edge} {1/flo})
-vp90  s90  vss pulse(0 {vdd} {first + 0.25/flo}      {edge} {edge} {0.5/flo-edge} {1/flo})
-vp180 s180 vss pulse(0 {vdd} {first + 0.50/flo}      {edge} {edge} {0.5/flo-edge} {1/flo})
-vp270 s270 vss pulse(0 {vdd} {first + 0.75/flo}      {edge} {edge} {0.5/flo-edge} {1/flo})
-r0    s0   p0   100
-r90   s90  p90  100
-r180  s180 p180 100
-r270  s270 p270 100
-xb0   p0   vss vss vdd vdd b0   sky130_fd_sc_hd__buf_2
-xb90  p90  vss vss vdd vdd b90  sky130_fd_sc_hd__buf_2
-xb180 p180 vss vss vdd vdd b180 sky130_fd_sc_hd__buf_2
-xb270 p270 vss vss vdd vdd b270 sky130_fd_sc_hd__buf_2
-
-* sines, switched off at 0 V
-bq0   lo_0   b0   v = (time > ({-0.25/flo}) && time < ({first - 0.25/flo}))
-+ ? {vdd/2} * (1 + sin({2*pi*flo} * (time - ({edge/2})))) : 0
-bq90  lo_90  b90  v = (time > ({0}) && time < ({first}))
-+ ? {vdd/2} * (1 + sin({2*pi*flo} * (time - ({0.25/flo + edge/2})))) : 0
-bq180 lo_180 b180 v = (time > ({0.25/flo}) && time < ({first + 0.25/flo}))
-+ ? {vdd/2} * (1 + sin({2*pi*flo} * (time - ({0.50/flo + edge/2})))) : 0
-bq270 lo_270 b270 v = (time > ({0.50/flo}) && time < ({first + 0.50/flo}))
-+ ? {vdd/2} * (1 + sin({2*pi*flo} * (time - ({0.75/flo + edge/2})))) : 0
-.ends lo_drive_quiet
-
 * The LO pins carry sines until 1.9 us after pd falls, 140 ns before
 * lo_en releases the LO chains, and the buffered pulses from then on. The
 * pulse edges set the steps through the whole trim, where the gated

@@ -4,11 +4,20 @@
 * ------------------------------------------------------------------
 .include common/function_body.spice
 
-* LO pulses from the start, with real edges through the trim. The
-* instance stays between the pins and the macro, as in earlier runs. A
-* netlist with it after the macro and one more driver defined but unused
-* read 1.66 in place of 2.08 mV in typical sample 1.
-xlo  lo_0 lo_90 lo_180 lo_270 vdrv 0 lo_drive flo={flo}
+* The LO pins carry sines from the start, as in the function bench, and
+* the buffered pulses from 0.9 us after pd falls, 205 ns before hold
+* falls and 270 ns before the first comparator decision, so that real
+* edges run through every decision of the trim and the whole hold step.
+* Typical samples 1 and 2 read -1.807 / 0.266 and 0.345 / -2.848 mV (I
+* / Q), the same to 0.001 mV as with pulses from the start in the
+* clean-clone CI run of commit f9eefad, and took 7.7 CPU minutes a run
+* side by side on a loaded machine (signoff sim hold --samples 2, a copy
+* of commit 9a821de with this driver), where the CI run's took 12.7 and
+* 14.5 minutes. The instance
+* stays between the pins and the macro, as in earlier runs: a netlist
+* with it after the macro and one more driver defined but unused read
+* 1.66 in place of 2.08 mV in typical sample 1.
+xlo  lo_0 lo_90 lo_180 lo_270 vdrv 0 lo_drive_quiet flo={flo} quiet={pd_fall + 0.9u}
 
 .include common/function_macro.spice
 

@@ -12,19 +12,21 @@
 * 0.04 dB at most.
 .options reltol=3e-3 klu
 
-* The offset is averaged over whole LO periods from 150 ns after the LO
-* starts, after a common-mode kick has settled (109 ns at most in the
-* cm_loop bench, CI run of commit 60173e6), and the run ends 40 periods
-* later, since every step with the LO running is costly. Moving the start
-* between 100 and 250 ns moved the offsets of typical samples 1 and 2 by
-* 0.3 mV at most; at 150 ns they read 32.95 and 35.55 mV, against 33.09
-* and 35.38 mV at 250 ns (CI run of commit c6f1aa2). Averaged over 40 in place of 50 periods, the offsets of
-* typical samples 1 and 2 moved by 0.04 mV at most, the codes not at all,
-* and the runs took 363 and 369 s of CPU time in place of 382 and 396 s
-* (signoff sim signoff/pickup_mixer.toml trim_lo --corner typical
-* --samples 2).
+* The offset is averaged over whole LO periods from 120 ns after the LO
+* starts, after a common-mode kick has settled (at typical, the corner of
+* this bench, the cm_loop bench reads 83.9 ns for a kick with the LO
+* parked and 10.5 ns with it running, clean-clone CI run of commit
+* f9eefad), and the run ends 24 periods later, since every step with the
+* LO running is costly. The records of the ten typical samples of that
+* run, averaged from 120 ns over 24 periods in place of from 150 ns over
+* 40, read offsets within 0.39 mV of those printed (worst sample 21.44
+* against 21.38 mV); samples 1 and 2 rerun with the shorter deck read
+* the same to 0.01 mV with the same codes, and took 222 s of CPU time
+* each (signoff sim signoff/pickup_mixer.toml trim_lo --corner typical
+* --samples 2, two runs side by side on a loaded machine), where the
+* longer deck took 5.0 to 7.4 minutes a run in the CI run.
 .param fclk=16e6 flo=433.92e6 pd_fall=100n lo_start=2.6u
-.param stop={lo_start + 150n + 40.5/flo}
+.param stop={lo_start + 120n + 24.5/flo}
 .csparam fclk={fclk} flo={flo} lo_start={lo_start} stop={stop}
 
 * ------------------------------------------------------------------

@@ -4,8 +4,9 @@
 source [file join [file dirname [info script]] trim.tcl]
 
 namespace eval trim_lo {
-    # time from the LO's start to the averaging window
-    variable settle 150e-9
+    # time from the LO's start to the averaging window; the bench runs
+    # 24 LO periods past it
+    variable settle 120e-9
 }
 
 # The LO starts after ready, and the offset is averaged over whole LO

@@ -48,3 +48,23 @@ than 33 clock cycles (the gate-level view wakes in 33.7 at typical, as
 the clock's phase at pd falling moves the count by up to one cycle),
 with a tcltest record that rises after 17.6 cycles. The bench keeps
 100 ps and reltol 3e-3.
+
+5 A pulse clock through the wake-up
+===================================
+
+The steps only need to be short on the sequencer's clock edges while it
+counts. The bench's clock is now a pulse source until the whole clock
+period before pd rises, whose corners are breakpoints that put short
+steps on each edge, and the same clock from a sine from there on, so
+that no breakpoint falls in power-down, where the pulse source had
+stopped ngspice on "timestep too small" (drivers.spice,
+clk_drive_pulse_sine). With a 1 ns limit, pd falling at 20 ns and rising
+at 2.3 us, and the LO from 30 ns before the window, the macro woke in
+33.69 to 33.70 clock cycles and read 0.507, 0.412 and 2.603 uA at
+typical, slow_cold and fast_hot. The sine clock with 100 ps and the same
+times read 0.507 and 2.604 uA at typical and fast_hot, and the bench of
+commit 9a821de, with pd at 100 ns and 2.5 us and the LO from 100 ns
+before the window, read 0.516, 0.413 and 2.614 uA (clean-clone CI run of
+commit f9eefad). A run took 3.3 to 3.8 minutes of CPU time, against
+12.3 minutes at fast_hot for the bench of commit 9a821de on the same
+loaded machine (signoff sim powerdown at each corner, scratch copies).
