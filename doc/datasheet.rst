@@ -75,8 +75,8 @@ charge. The current is the leakage of off devices, most of it the TIA's
 stage-2 PMOS and the comparators' PMOS devices (note "Power-down current
 by device"). The TIA tail switches and the comparators' PMOS devices
 that are off in power-down are hvt for this reason. The powerdown bench
-reads 2.61 uA at fast_hot (1.89 V, 105 C), where it is highest, 1.2 to
-1.3 us after pd rises with the LO running, and 0.52 and 0.41 uA at
+reads 2.60 uA at fast_hot (1.89 V, 105 C), where it is highest, 1.2 to
+1.3 us after pd rises with the LO running, and 0.51 and 0.41 uA at
 typical and slow_cold (clean-clone CI run named in the README). Before
 the hvt devices the same bench read 4.92 uA at fast_hot, settling
 towards about 4.3 uA.
@@ -177,7 +177,7 @@ the table of section 6 give it over the mismatch and the injected
 cases. The offset with the LO running (offset_lo_running, 10 samples at
 typical) is larger, since the trim is made with the LO parked and
 mismatch of the TIA's input pair, the switches and the LO edges makes
-more offset while the LO runs. It reads 2.95 to 21.38 mV with I and Q of
+more offset while the LO runs. It reads 3.09 to 21.44 mV with I and Q of
 either sign (note "Output offset with the LO running"). It is a stretch
 row, reported and not gated.
 

@@ -342,7 +342,8 @@ and the measurements. Each row names the run that covers it.
        21.0), and the planted faults ran after the last bench. function,
        trim_lo, powerdown and hold, whose decks did not change, took 23
        to 49% more CPU time than in the run of commit a19f3ff, made in
-       an earlier session on this project's machine. Open.
+       an earlier session on this project's machine. Closed with G2:
+       the clean-clone CI run of commit b0cf674 passed in 35.9 minutes.
 
 The lesser remarks of the same reading were handled as follows. The
 trim DAC's current sources are one device a unit, so each unit draws its
@@ -590,10 +591,21 @@ core. Its findings and their fixes are listed below.
        passed in 52.5 minutes with 357 bench-minutes (function 65.8,
        longest run 22.9, trim_lo 61.2, powerdown 51.1, trim 33.4,
        gain_mismatch 31.4, hold 27.1), and that of commit d6d1067 in
-       50.4 minutes. The own rows' hold and gain_mismatch runs start
+       50.4 minutes. The own rows' hold and gain_mismatch runs started
        about 31 minutes in, after every locked row's bench, and the
-       planted faults run after them. Open: over the 45-minute
-       aim.
+       planted faults ran 7.5 minutes after them, two jobs each. Then
+       powerdown took a pulse clock through the wake-up and a 1 ns limit
+       (0.507, 0.412 and 2.603 uA against 0.516, 0.413 and 2.614 uA, in
+       3.3 to 3.8 CPU minutes a run against 12.3), hold pulses on the LO
+       pins from 0.9 us (its two samples the same to 0.001 mV), trim_lo
+       24 LO periods from 120 ns (its ten samples within 0.39 mV), the
+       longest own rows first and the channel's configuration one job
+       more than the cores, so that each planted fault runs three. The
+       clean-clone CI run of commit b0cf674 passed in 35.9 minutes with
+       296 bench-minutes (function 63.2, longest run 22.2, trim_lo 46.8,
+       trim 36.8, gain_mismatch 32.1, hold 16.9, powerdown 14.5); the
+       own rows' runs started 21.6 minutes in and the planted faults
+       took 200 s. Closed.
    * - G3
      - The power-down current at fast_hot settled near 4.3 uA and read
        4.92 uA in the powerdown bench's window against 5 uA, a margin of

@@ -77,7 +77,9 @@ Sample I (mV)    Q (mV)    code I code Q
 The worse of I and Q now reads 1.3 to 24.0 mV, against 33.6 to 53.7 mV
 before. The clean-clone CI run of commit d6d1067, whose comparators took
 hvt devices for the power-down current, read 2.95 to 21.38 mV over the
-same ten samples. I and Q spread about zero with either sign, so what is left is
+same ten samples, and that of commit b0cf674, which averages 24 LO
+periods from 120 ns after the LO starts in place of 40 from 150 ns, read
+3.09 to 21.44 mV. I and Q spread about zero with either sign, so what is left is
 mismatch, and four samples still exceed 8 mV. Two sources are likely.
 The TIA's input offset sees a higher noise gain at the running core's
 low source impedance than at the parked core's open inputs, and

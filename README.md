@@ -49,7 +49,7 @@ term and the phase symmetry of its extracted coupling. Each figure names
 the run that made it.
 
 The figures below come from the whole `.ci/run` on a clean clone of commit
-f9eefad with an empty HOME (2026-12-25, 52.5 minutes on 8 cores), read
+b0cf674 with an empty HOME (2026-12-25, 35.9 minutes on 8 cores), read
 from its report and post logs, unless a row names another run. mixer_core
 ended SIGNOFF PASS with both planted faults caught. pickup_mixer ended
 SIGNOFF PASS, with all three planted faults caught.
@@ -67,8 +67,8 @@ SIGNOFF PASS, with all three planted faults caught.
 | LO ripple at the outputs (reported, rms) | 15.7 mV | 9.7 mV | 20.4 mV | no limit | extracted core |
 | function_hold_offset (2 samples, hold bench) | 1.81 and 2.85 mV | | | at most 8 mV | extracted core |
 | wakeup (every trim sample) | 2.151 us | 2.151 us | 2.151 us | at most 3 us | extracted core |
-| pd_current (1.2 us after pd rises, an upper bound) | 0.52 uA | 0.41 uA | 2.61 uA | at most 5 uA | extracted core |
-| pd_current_margin | | | 2.61 uA | at most 3.5 uA, at fast_hot | extracted core |
+| pd_current (1.2 us after pd rises, an upper bound) | 0.51 uA | 0.41 uA | 2.60 uA | at most 5 uA | extracted core |
+| pd_current_margin | | | 2.60 uA | at most 3.5 uA, at fast_hot | extracted core |
 | offset_trimmed (20 samples a corner) | up to 2.85 mV | up to 2.71 mV | up to 2.51 mV | at most 8 mV | extracted core |
 | trim_injected (+-20, +-45, +-60 mV) | up to 0.80 mV | up to 0.97 mV | up to 0.91 mV | at most 8 mV | extracted core |
 | ip1db (channel model) | -10.78 dBm | -10.24 dBm | -10.94 dBm | at least -18 dBm | model, parameters from the extracted core |
@@ -85,7 +85,7 @@ SIGNOFF PASS, with all three planted faults caught.
 | iq_phase_mismatch (3 samples, 10 ps step) | 0.026 to 0.222 deg | | | at most 2 deg | extracted core |
 | iq_phase (stretch, 20 ps step) | 0.04 deg | 0.02 deg | 0.09 deg | at most 2 deg | extracted core |
 | nf_dsb (stretch, estimate from .noise) | 7.1 dB | 5.8 dB | 8.5 dB | at most 12 dB | schematic |
-| offset_lo_running (stretch, 10 samples) | 2.95 to 21.38 mV | | | no limit | extracted core |
+| offset_lo_running (stretch, 10 samples) | 3.09 to 21.44 mV | | | no limit | extracted core |
 | sequencer_bench, sequencer_reset (Icarus) | 0 failures, 0 unknowns | | | at most 0 | RTL |
 | sequencer_route, setup and hold slack (stock flow, slow and fast) | 0, 8.64 ns, 0.27 ns | | | 0, at least 0 | OpenROAD flow |
 | core_area (reported) | 7053 um2 | | | no limit | layout |
@@ -104,14 +104,18 @@ bench's step"). The power-down figure is taken while the current still
 decays (note "Power-down current after pd rises"), and its breakdown by
 device is in note "Power-down current by device".
 
-CI took 52.5 minutes, over its 45-minute aim. Its benches took 357
-minutes, summed from the wall time of each run (function 65.8 with a
-22.9-minute longest run, trim_lo 61.2, powerdown 51.1, trim 33.4,
-gain_mismatch 31.4, hold 27.1, core_gain 23.5, gain 19.6), and the
-planted faults took 7.5 minutes after the last bench. The own rows'
-hold and gain_mismatch runs start only after every locked row's bench,
-about 31 minutes in, and end the sign-off. The clean-clone run of commit
-d6d1067, before the model bench took its 20 ps step, took 50.4 minutes.
+CI took 35.9 minutes, under its 45-minute limit. Its benches took 296
+minutes, summed from the wall time of each run on the loaded machine
+(function 63.2 with a 22.2-minute longest run, trim_lo 46.8, trim 36.8,
+gain_mismatch 32.1, core_gain 23.8, gain 20.7, hold 16.9, powerdown
+14.5), and the planted faults of the channel took 200 s after the last
+bench. Against the clean-clone run of commit f9eefad (52.5 minutes, 357
+bench minutes), the powerdown bench clocks its gate-level sequencer from
+pulses through the wake-up and takes a 1 ns step limit (note "No
+wake-up at slow_cold with coarse step"), the hold bench drives the LO
+pins with pulses from 0.9 us after pd falls, trim_lo averages 24 LO
+periods from 120 ns after the LO starts, the longest own rows start
+first, and each planted fault of the channel runs with three jobs.
 The tests ran beside the sign-off.
 
 Where a row reads "up to", the report gives the worst case and the range.
