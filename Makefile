@@ -15,7 +15,7 @@ SIGNOFFS := $(CONFIGS:signoff/%.toml=signoff-%)
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUTS  := build/layout/mixer_core.gds
 
-.PHONY: all netlist logic layout test test-meas test-rtl signoff $(SIGNOFFS) minutes crossings records compression characteristics plots clean
+.PHONY: all netlist logic layout test test-meas test-rtl signoff $(SIGNOFFS) minutes crossings records compression band868 characteristics plots clean
 
 all: netlist logic
 
@@ -114,6 +114,10 @@ records: all layout
 compression: all layout
 	tclsh scripts/compression.tcl doc/compression.rst
 
+# the whole wake-up and three mismatch draws with the LO at 868.3 MHz
+band868: all layout
+	tclsh scripts/band868.tcl doc/band868.rst
+
 # the datasheet's table from the last make signoff, RUN naming that run
 characteristics:
 	@test -n "$(RUN)" || { echo "characteristics: give RUN, the name of the signoff run"; exit 1; }
@@ -125,6 +129,9 @@ characteristics:
 PLOTS      := build/plots
 PLOTS_JOBS := $(or $(RECORDS_JOBS),2)
 PLOTS_IF   := 2e6,4e6,8e6,12e6
+# the 868 MHz band's reference channel, and as signoff sim prints it
+BAND868         := 868.3e6
+BAND868_PRINTED := 868300000.0
 PLOTS_RUN   = make plots, commit $(shell git describe --always --dirty --abbrev=7 --exclude='*')
 SWEEP      := -Pchannel_sweep_tb.
 TRIM       := $(PLOTS)/trim/spec/trim/typical_sample_1/trim.txt
@@ -153,7 +160,8 @@ endef
 
 # A gain run ends one IF period after its settling, and one at 1 MHz
 # would take half as long again as one at 2 MHz, so the IF sweep starts
-# at 2 MHz. The trim run takes two mismatch draws and the first
+# at 2 MHz. The gain plot gives both bands, each with the model's
+# parameters taken at its own LO frequency. The trim run takes two mismatch draws and the first
 # is drawn, because without mismatch the I and Q outputs trim alike. The
 # compression points come from doc/compression.rst (make compression).
 plots: all layout
@@ -163,11 +171,17 @@ plots: all layout
 	@mkdir -p $(PLOTS)
 	$(call plots_run,model,model --corner typical -j 1)
 	$(call plots_run,gain,gain --corner typical --samples 0 --at fif=$(PLOTS_IF) -j $(PLOTS_JOBS),missed_rows)
+	$(call plots_run,model868,model --corner typical --at flo=$(BAND868) -j 1)
+	$(call plots_run,gain868,gain --corner typical --samples 0 --at fif=$(PLOTS_IF) --at flo=$(BAND868) -j $(PLOTS_JOBS),missed_rows)
 	$(call plots_run,trim,trim --corner typical --samples 2 -j $(PLOTS_JOBS))
 	tclsh scripts/tables.tcl figures $(PLOTS)/model.log "model typical" \
 	    ron_ohm window_pct rf_ohm cf_pf tia_gain tia_pole_mhz out_sat_v out_knee >$(PLOTS)/model.txt
 	tclsh scripts/tables.tcl figures $(PLOTS)/gain.log "gain typical" \
 	    conv_gain_db gain_i_db gain_q_db >$(PLOTS)/gain.txt
+	tclsh scripts/tables.tcl figures $(PLOTS)/model868.log "model typical flo=$(BAND868_PRINTED)" \
+	    ron_ohm window_pct rf_ohm cf_pf tia_gain tia_pole_mhz out_sat_v out_knee >$(PLOTS)/model868.txt
+	tclsh scripts/tables.tcl figures $(PLOTS)/gain868.log "gain typical" \
+	    conv_gain_db gain_i_db gain_q_db >$(PLOTS)/gain868.txt
 	tclsh scripts/tables.tcl record doc/compression.rst "1 Gain against input level" \
 	    aoc_mv power_dbm typical >$(PLOTS)/compression.txt
 	@cat $(PLOTS)/model.txt $(PLOTS)/gain.txt
@@ -176,12 +190,19 @@ plots: all layout
 	    model/channel.sv model/channel_sweep_tb.sv >$(PLOTS)/channel_sweep.log 2>&1 \
 	    || { cat $(PLOTS)/channel_sweep.log; exit 1; }
 	vvp -n $(PLOTS)/channel_sweep.vvp +gain=$(PLOTS)/model_gain.txt +level=$(PLOTS)/model_level.txt
+	iverilog -g2012 -o $(PLOTS)/channel_sweep868.vvp -Pchannel_sweep_tb.flo_hz=$(BAND868) \
+	    $$(awk 'NR == 1 { split($$0, names) } NR == 2 { for (i = 1; i <= NF; i++) print "$(SWEEP)" names[i] "=" $$i }' $(PLOTS)/model868.txt) \
+	    model/channel.sv model/channel_sweep_tb.sv >$(PLOTS)/channel_sweep868.log 2>&1 \
+	    || { cat $(PLOTS)/channel_sweep868.log; exit 1; }
+	vvp -n $(PLOTS)/channel_sweep868.vvp +gain=$(PLOTS)/model868_gain.txt +level=$(PLOTS)/model868_level.txt
 	tclsh scripts/tables.tcl check $(PLOTS)/model_gain.txt if_mhz gain_db
 	tclsh scripts/tables.tcl check $(PLOTS)/gain.txt fif conv_gain_db
+	tclsh scripts/tables.tcl check $(PLOTS)/model868_gain.txt if_mhz gain_db
+	tclsh scripts/tables.tcl check $(PLOTS)/gain868.txt fif conv_gain_db
 	tclsh scripts/tables.tcl check $(TRIM) time out_i out_q pd hold ready
 	tclsh scripts/tables.tcl check $(PLOTS)/model_level.txt power_dbm output_mv linear_mv
 	tclsh scripts/tables.tcl check $(PLOTS)/compression.txt power_dbm aoc_mv typical
-	$(call plots_draw,gain_if,model_gain = '$(PLOTS)/model_gain.txt'; gain = '$(PLOTS)/gain.txt')
+	$(call plots_draw,gain_if,model_gain = '$(PLOTS)/model_gain.txt'; gain = '$(PLOTS)/gain.txt'; model_gain868 = '$(PLOTS)/model868_gain.txt'; gain868 = '$(PLOTS)/gain868.txt')
 	$(call plots_draw,wakeup_trim,trim = '$(TRIM)')
 	$(call plots_draw,compression,model_level = '$(PLOTS)/model_level.txt'; compression = '$(PLOTS)/compression.txt')
 

@@ -21,7 +21,7 @@
 * 8804aec and a copy with the new settle). The fit takes out what is left
 * of the settling with its ramp term.
 .param settle=150n start={settle + 2n} stop={start + 1/fif}
-.csparam fif={fif} aoc={aoc} settle={settle} start={start} stop={stop}
+.csparam flo={flo} fif={fif} aoc={aoc} settle={settle} start={start} stop={stop}
 
 * ------------------------------------------------------------------
 * Supplies and pins
@@ -56,13 +56,23 @@ cready ready 0 10f
 * 0.02 and 0.09 deg, against 19.16 and 17.93 dB, 0.22 and 0.08 deg at
 * 50 ps (signoff sim gain at each corner, layout of commit 369e68b and
 * a copy with the 20 ps step).
+*
+* The step is the same share of the LO period at another LO frequency:
+* at 868.3 MHz (10.0 ps) the run at typical read 17.29 dB, against
+* 16.96 dB with 20 ps (signoff sim gain --at flo=868.3e6, scratch
+* copies).
 if $?largest_step
 else
-  set largest_step = 20p
+  let step_limit = 20e-12 * 433.92e6 / flo
+  set largest_step = "$&step_limit"
 end
 tran 5p $&stop $&settle $largest_step
 let out_i = v(if_ip) - v(if_in)
 let out_q = v(if_qp) - v(if_qn)
+* supply current of the awake macro over the window, at full resolution;
+* the LO drivers have a supply of their own
+meas tran macro_current avg i(vdd) from=$&start to=$&stop
+let supply = v(vdd)[0]
 set wr_vecnames
 set wr_singlescale
 wrdata gain.txt out_i out_q
@@ -70,5 +80,9 @@ echo "if_frequency $&fif" > gain_stimulus.txt
 echo "source_amplitude $&aoc" >> gain_stimulus.txt
 echo "window_start $&start" >> gain_stimulus.txt
 echo "window_stop $&stop" >> gain_stimulus.txt
+echo "supply $&supply" >> gain_stimulus.txt
+echo "supply_current $&macro_current" >> gain_stimulus.txt
+echo "lo_frequency $&flo" >> gain_stimulus.txt
+echo "largest_step $largest_step" >> gain_stimulus.txt
 .endc
 .end

@@ -9,7 +9,7 @@
 .include @ROOT@/benches/common/drivers.spice
 
 .options klu
-.param flo=433.92e6 vcm=0.7 dv=10m
+.param flo=@FLO@ vcm=0.7 dv=10m
 .param settle=4.6n start={settle + 0.1n} stop={start + 4/flo} below={vcm - dv}
 .csparam settle={settle} start={start} stop={stop} flo={flo} dv={dv} below={below}
 

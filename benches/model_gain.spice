@@ -13,7 +13,7 @@
 
 .options reltol=3e-3 klu
 
-.param flo=433.92e6 fif=2e6 aoc=10m
+.param flo=@FLO@ fif=2e6 aoc=10m
 .param settle=@SETTLE@ start={settle + 2n} stop={start + @SPAN@/fif}
 .csparam fif={fif} aoc={aoc} settle={settle} start={start} stop={stop}
 

@@ -4,19 +4,26 @@
 * ------------------------------------------------------------------
 * ngspice has no periodic noise analysis, so the figure is an estimate.
 * The LO inputs are held low and every switch is off. Each TIA input
-* goes to rf through 4(Rs + Ron), the baseband resistance that a path
-* of the running core shows at a 25% duty, as in the running case of
-* tia_loop. The 4 Rs part carries no noise here because the post script
-* adds the source noise at 290 K. The 4 Ron part is noisy at the corner
+* goes to rf through (Rs + Ron) / w, the baseband resistance that a path
+* of the running core shows when it conducts for a share w of the LO
+* period, as in the running case of tia_loop. meas/noise.tcl, which runs
+* this deck, puts in Ron and w from a short LO run of the drawn core at
+* the run's LO frequency (the model bench's model_core deck), with the
+* corner's header and netlist and the project root in place of the @
+* marks. The Rs / w part carries no noise here because the script adds
+* the source noise at 290 K. The Ron / w part is noisy at the corner
 * temperature.
-.include ../spice/pickup_mixer.spice
-.include common/sequencer_awake.spice
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/pickup_mixer.spice
+.include @ROOT@/benches/common/sequencer_awake.spice
 
 .options klu=0
-.param fif=2e6 rs=50 ron=40
+.param fif=2e6 rs=50 ron=@RON@ window=@WINDOW@
 .csparam fif={fif}
 .csparam rs={rs}
 .csparam ron={ron}
+.csparam window={window}
 
 * ------------------------------------------------------------------
 * Supplies and pins
@@ -38,14 +45,14 @@ rs  rf_src rf_in 50
 * ------------------------------------------------------------------
 * Source network of the running core
 * ------------------------------------------------------------------
-rsource_ip xdut.rf   src_ip {4*rs} noisy=0
-rswitch_ip src_ip    xdut.ip {4*ron}
-rsource_in xdut.rf   src_in {4*rs} noisy=0
-rswitch_in src_in    xdut.in {4*ron}
-rsource_qp xdut.rf   src_qp {4*rs} noisy=0
-rswitch_qp src_qp    xdut.qp {4*ron}
-rsource_qn xdut.rf   src_qn {4*rs} noisy=0
-rswitch_qn src_qn    xdut.qn {4*ron}
+rsource_ip xdut.rf   src_ip {rs/window} noisy=0
+rswitch_ip src_ip    xdut.ip {ron/window}
+rsource_in xdut.rf   src_in {rs/window} noisy=0
+rswitch_in src_in    xdut.in {ron/window}
+rsource_qp xdut.rf   src_qp {rs/window} noisy=0
+rswitch_qp src_qp    xdut.qp {ron/window}
+rsource_qn xdut.rf   src_qn {rs/window} noisy=0
+rswitch_qn src_qn    xdut.qn {ron/window}
 
 * test current into the I+ input for the transimpedance
 itia 0 xdut.ip dc 0 ac 0
@@ -67,6 +74,7 @@ set wr_singlescale
 echo "if_frequency $&fif" > noise_stimulus.txt
 echo "source_ohm $&rs" >> noise_stimulus.txt
 echo "switch_ohm $&ron" >> noise_stimulus.txt
+echo "window $&window" >> noise_stimulus.txt
 
 noise v(if_ip,if_in) vrf dec 20 1e6 4e6
 setplot noise1

@@ -76,8 +76,26 @@ proc gain::measure {record_path stimulus_path} {
     return [dict remove $figures fit_i fit_q]
 }
 
+# The gain bench's run: power of the awake macro over the window, from
+# the supply current that the deck averaged there, and the LO frequency,
+# which a row may set. ngspice gives the current into the source's
+# positive node, so the macro's current reads negative.
+proc gain::run_figures {stimulus_path} {
+    set stimulus [record::settings $stimulus_path]
+    set supply  [record::setting $stimulus supply]
+    set current [record::setting $stimulus supply_current]
+    set lo_frequency [record::setting $stimulus lo_frequency]
+    if {$current >= 0} {
+        error "gain: the supply sourced no current ($current A), so the macro was not awake"
+    }
+    return [dict create \
+        active_mw [expr {-$current * $supply * 1e3}] \
+        lo_mhz    [expr {1e-6 * $lo_frequency}]]
+}
+
 if {[info script] eq $::argv0} {
     set folder $::env(SIGNOFF_DIR)
-    set figures [gain::measure [file join $folder gain.txt] [file join $folder gain_stimulus.txt]]
-    record::figures $figures
+    set stimulus [file join $folder gain_stimulus.txt]
+    set figures [gain::measure [file join $folder gain.txt] $stimulus]
+    record::figures [dict merge $figures [gain::run_figures $stimulus]]
 }

@@ -118,6 +118,7 @@ proc lo_window::measure {record_path stimulus_path} {
     }
 
     return [dict create \
+        lo_mhz        [expr {1e-6 / $period}] \
         window_pct    [lindex [pick::worst max $window_cases] 1] \
         overlap_ps    [lindex [pick::worst max $overlap_cases] 1] \
         gate_high_pct [lindex [pick::worst max $high_cases] 1] \

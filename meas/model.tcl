@@ -20,9 +20,16 @@ namespace eval model {
     # 0.62 and 0.66 dB at typical, slow_cold and fast_hot against 0.99,
     # 0.88 and 0.73 dB (signoff sim model at each corner, commit d6d1067
     # and its clean-clone CI run).
+    # At another LO frequency the step is the same share of the LO
+    # period (10.0 ps at 868.3 MHz; 20 ps there read the transistors'
+    # gain 0.33 dB low in the gain bench at typical).
     variable settle  100n
     variable span    0.5
-    variable largest 20p
+    variable largest_at_default 20e-12
+
+    # LO frequency of the specification; a run at another band sets
+    # SIGNOFF_FLO (a row's at = {flo = [...]})
+    variable default_flo 433.92e6
 
     # compression levels fitted by the model's limiter, in dB
     variable first_level  1.0
@@ -326,17 +333,37 @@ proc model::run_deck {name folder substitutions} {
     }
 }
 
+# The LO frequency of this run: SIGNOFF_FLO where a row sets it, else
+# the specification's
+proc model::lo_frequency {} {
+    variable default_flo
+    if {![info exists ::env(SIGNOFF_FLO)]} {
+        return $default_flo
+    }
+    set flo $::env(SIGNOFF_FLO)
+    if {![string is double -strict $flo] || $flo <= 0} {
+        error "model: SIGNOFF_FLO '$flo' is not an LO frequency"
+    }
+    return $flo
+}
+
 proc model::bench {folder header netlist} {
     variable settle
     variable span
-    variable largest
-    set marks [list @HEADER@ $header @NETLIST@ $netlist]
+    variable largest_at_default
+    variable default_flo
+    set flo [model::lo_frequency]
+    set largest [format %.4gp [expr {1e12 * $largest_at_default * $default_flo / $flo}]]
+    set marks [list @HEADER@ $header @NETLIST@ $netlist @FLO@ $flo]
 
     model::run_deck model_core $folder $marks
     set switch [model::switch_pair [file join $folder model_core_above.txt] \
         [file join $folder model_core_below.txt] [file join $folder model_core_stimulus.txt]]
     set stimulus [record::settings [file join $folder model_core_stimulus.txt]]
     set lo_frequency [record::setting $stimulus lo_frequency]
+    if {abs($lo_frequency - $flo) > 1e-6 * $flo} {
+        error "model: the core ran at [expr {$lo_frequency / 1e6}] MHz, not the run's [expr {$flo / 1e6}] MHz"
+    }
     set load [expr {[model::path_ohm [dict get $switch ron_ohm] $lo_frequency] / [dict get $switch window]}]
 
     model::run_deck model_tia $folder [concat $marks [list @RLOAD@ [format %.2f $load]]]
@@ -360,6 +387,7 @@ proc model::bench {folder header netlist} {
     set model [model::simulate_model $parameters $folder]
 
     return [dict create \
+        lo_mhz             [expr {1e-6 * $lo_frequency}] \
         ron_ohm            [dict get $switch ron_ohm] \
         window_pct         [expr {100.0 * [dict get $switch window]}] \
         rf_ohm             [dict get $tia rf_ohm] \

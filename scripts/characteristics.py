@@ -108,6 +108,44 @@ def table(rows, values, printed_sources, spec_folder):
     return out
 
 
+# Rows of the 868 MHz band end in _868; each has a twin at 433.92 MHz,
+# named without it, except the noise figure's.
+TWINS = {"nf_dsb_868": "noise_figure"}
+
+
+def bands(rows, values):
+    by_name = {row["name"]: row for row in rows}
+    pairs = []
+    for row in rows:
+        name = row["name"]
+        if not name.endswith("_868"):
+            continue
+        twin = TWINS.get(name, name[: -len("_868")])
+        if twin not in by_name:
+            sys.exit(f"characteristics: row {name} has no twin {twin} at 433.92 MHz")
+        pairs.append((by_name[twin], row))
+    if not pairs:
+        return []
+    header = ["Rows", "Unit", "Limit"] + [f"{corner}, 433.92 MHz" for corner in CORNERS] \
+        + [f"{corner}, 868.3 MHz" for corner in CORNERS]
+    lines = []
+    for low, high in pairs:
+        cells = [f"{low['name']}, {high['name']}" + (" (stretch)" if high.get("stretch") else ""),
+                 high.get("unit", ""), limit(high)]
+        for row in (low, high):
+            if row["name"] not in values:
+                sys.exit(f"characteristics: the report has no figure for row {row['name']}")
+            by_corner = values[row["name"]]
+            cells += [shown(by_corner[corner]) if corner in by_corner else "" for corner in CORNERS]
+        lines.append(cells)
+    out = ["", "The rows of the two bands side by side, from the same run:", "",
+           ".. list-table::", "   :header-rows: 1", "   :widths: 22 6 10 10 10 10 10 10 10", ""]
+    for cells in [header] + lines:
+        out.append(f"   * - {cells[0]}")
+        out += [f"     - {cell}".rstrip() for cell in cells[1:]]
+    return out
+
+
 def main():
     if len(sys.argv) != 4:
         sys.exit("usage: python3 scripts/characteristics.py SPEC_FOLDER RUN_NAME OUTPUT")
@@ -127,6 +165,7 @@ def main():
         "",
     ]
     text += table(rows, values, printed_sources, spec_folder)
+    text += bands(rows, values)
     with open(output, "w") as handle:
         handle.write("\n".join(text) + "\n")
 

@@ -67,25 +67,31 @@ proc table::check {path names} {
 
 # Figures that signoff sim printed, one line for each case, as in
 # "gain typical fif=2e6: conv_gain_db=11.2, gain_i_db=11.3". The swept
-# setting, when there is one, becomes the first column.
+# setting, when there is one, becomes the first column. signoff sim
+# prints the settings in alphabetical order, and those after the swept
+# one (flo=868300000.0 after fif) must be the same on every line.
 proc table::figures {log prefix names} {
     set handle [open $log r]
     set text [read $handle]
     close $handle
     set sweep ""
+    set fixed ""
     set rows {}
     foreach line [split $text "\n"] {
         if {[string first "$prefix" $line] != 0} {
             continue
         }
         set rest [string range $line [string length $prefix] end]
-        if {![regexp {^(?: (\w+)=([^:\s]+))?: (.*)$} $rest -> setting value list]} {
+        if {![regexp {^(?: (\w+)=([^:\s]+))?((?: \w+=[^:\s]+)*): (.*)$} $rest -> setting value others list]} {
             continue
         }
         if {$sweep eq "" && ![llength $rows]} {
             set sweep $setting
+            set fixed $others
         } elseif {$setting ne $sweep} {
             error "figures: $log mixes the settings '$sweep' and '$setting' after '$prefix'"
+        } elseif {$others ne $fixed} {
+            error "figures: $log mixes the settings '[string trim $fixed]' and '[string trim $others]' after '$prefix'"
         }
         set figures [dict create]
         foreach word [split $list ","] {

@@ -66,6 +66,19 @@ test gain-swapped "swapped I and Q fail" -body {
     gain::measure $cases/swapped.txt $cases/stimulus.txt
 } -returnCodes error -match glob -result "*Q leads I by -90.0 degrees*"
 
+test gain-power "the awake macro's power, 6.8 mA from 1.8 V, and the LO in MHz" -body {
+    set figures [gain::run_figures $cases/awake_stimulus.txt]
+    list [near [dict get $figures active_mw] 12.24 1e-9] [near [dict get $figures lo_mhz] 433.92 1e-9]
+} -result {1 1}
+
+test gain-power-asleep "a supply that sources no current fails" -body {
+    gain::run_figures $cases/asleep_stimulus.txt
+} -returnCodes error -match glob -result "*not awake*"
+
+test gain-power-missing "a stimulus without the supply current fails" -body {
+    gain::run_figures $cases/stimulus.txt
+} -returnCodes error -match glob -result "*supply*"
+
 test gain-missing "a missing record fails" -body {
     gain::measure $cases/absent.txt $cases/stimulus.txt
 } -returnCodes error -match glob -result "*missing*"

@@ -127,6 +127,35 @@ test model-gain-error-i "the gain error is the worse of I and Q, here I" -body {
 # With an ideal TIA the gain is sqrt(2)/pi Rf over |Rs + Ron - j/(w Cac)|,
 # 20.65 dB. A limiter with a hard knee compresses the tone by 1 dB at
 # 1.258 times its saturation, here 0.1167 V at the source, -14.68 dBm.
+test model-flo-default "with no SIGNOFF_FLO the run is at 433.92 MHz" -setup {
+    set saved [array get ::env SIGNOFF_FLO]
+    unset -nocomplain ::env(SIGNOFF_FLO)
+} -body {
+    model::lo_frequency
+} -cleanup {
+    array set ::env $saved
+} -result 433.92e6
+
+test model-flo-band "SIGNOFF_FLO sets the run's LO frequency" -setup {
+    set saved [array get ::env SIGNOFF_FLO]
+    set ::env(SIGNOFF_FLO) 868.3e6
+} -body {
+    model::lo_frequency
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_FLO)
+    array set ::env $saved
+} -result 868.3e6
+
+test model-flo-garbled "a SIGNOFF_FLO with a unit in it fails" -setup {
+    set saved [array get ::env SIGNOFF_FLO]
+    set ::env(SIGNOFF_FLO) "868 MHz"
+} -body {
+    model::lo_frequency
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_FLO)
+    array set ::env $saved
+} -returnCodes error -match glob -result "*not an LO frequency*"
+
 test model-icarus-known "ideal TIA and hard limiter in the Icarus model" -setup {
     set folder [file join [tcltest::temporaryDirectory] model_icarus]
     file mkdir $folder

@@ -32,16 +32,36 @@ test noise-real-only "a gain record without its imaginary part fails" -setup {
 } -returnCodes error -match glob -result "*no column 'out:re'*"
 
 test noise-no-source "a stimulus without the source resistance fails" -setup {
-    set copy [makeFile "if_frequency 2e6\nswitch_ohm 40" stimulus_short.txt]
+    set copy [makeFile "if_frequency 2e6\nswitch_ohm 40\nwindow 0.25" stimulus_short.txt]
 } -body {
     noise::estimate $cases/noise.txt $cases/noise_tia.txt $copy
 } -returnCodes error -match glob -result "*no 'source_ohm'*"
 
 test noise-zero-source "a zero source resistance fails" -setup {
-    set copy [makeFile "if_frequency 2e6\nsource_ohm 0\nswitch_ohm 40" stimulus_zero.txt]
+    set copy [makeFile "if_frequency 2e6\nsource_ohm 0\nswitch_ohm 40\nwindow 0.25" stimulus_zero.txt]
 } -body {
     noise::estimate $cases/noise.txt $cases/noise_tia.txt $copy
 } -returnCodes error -match glob -result "*not a source network*"
+
+test noise-window "a 20% window in place of 25% gives the conversion gain of its fundamental" -setup {
+    set copy [makeFile "if_frequency 2e6\nsource_ohm 50\nswitch_ohm 40\nwindow 0.2" stimulus_window.txt]
+} -body {
+    set figures [noise::estimate $cases/noise.txt $cases/noise_tia.txt $copy]
+    # a1 Zt / (Rs + Ron) = (2 / pi) sin(0.2 pi) 2200 / 90
+    expr {abs([dict get $figures conversion_gain_db] - 20.0 * log10(2.0 / acos(-1) * sin(0.2 * acos(-1)) * 2200 / 90)) < 1e-9}
+} -result 1
+
+test noise-no-window "a stimulus without the window fails" -setup {
+    set copy [makeFile "if_frequency 2e6\nsource_ohm 50\nswitch_ohm 40" stimulus_nowindow.txt]
+} -body {
+    noise::estimate $cases/noise.txt $cases/noise_tia.txt $copy
+} -returnCodes error -match glob -result "*no 'window'*"
+
+test noise-wide-window "a window over half the period fails" -setup {
+    set copy [makeFile "if_frequency 2e6\nsource_ohm 50\nswitch_ohm 40\nwindow 0.6" stimulus_wide.txt]
+} -body {
+    noise::estimate $cases/noise.txt $cases/noise_tia.txt $copy
+} -returnCodes error -match glob -result "*not one of a four-phase core*"
 
 set failed $tcltest::numTests(Failed)
 cleanupTests

@@ -59,6 +59,18 @@ test figures-sweep "printed figures become a table sorted on the swept setting" 
     table::figures $log "gain typical" {conv_gain_db}
 } -result "fif conv_gain_db\n1e6 19.0\n4e6 18.1"
 
+test figures-fixed "a setting after the swept one, the same on every line, is kept out of the table" -setup {
+    set log [makeFile "gain typical fif=4e6 flo=868300000.0: conv_gain_db=17.1\ngain typical fif=2e6 flo=868300000.0: conv_gain_db=17.5\n" tables_fixed.log]
+} -body {
+    table::figures $log "gain typical" {conv_gain_db}
+} -result "fif conv_gain_db\n2e6 17.5\n4e6 17.1"
+
+test figures-fixed-mixed "a setting after the swept one that changes is an error" -setup {
+    set log [makeFile "gain typical fif=4e6 flo=868300000.0: conv_gain_db=17.1\ngain typical fif=2e6 flo=433920000.0: conv_gain_db=18.9\n" tables_mixed.log]
+} -body {
+    table::figures $log "gain typical" {conv_gain_db}
+} -returnCodes error -match glob -result "*mixes the settings 'flo=868300000.0' and 'flo=433920000.0'*"
+
 test figures-failed-case "a case printed without its figure is an error" -setup {
     set log [makeFile "gain typical fif=1e6: conv_gain_db=19.0\ngain typical fif=2e6: failed: ngspice error\n" tables_failed.log]
 } -body {

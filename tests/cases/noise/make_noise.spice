@@ -30,5 +30,6 @@ wrdata noise_tia.txt out
 echo "if_frequency 2e6" > stimulus.txt
 echo "source_ohm 50" >> stimulus.txt
 echo "switch_ohm 40" >> stimulus.txt
+echo "window 0.25" >> stimulus.txt
 .endc
 .end
