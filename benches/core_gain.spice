@@ -7,8 +7,15 @@
 .include ../build/netlist/lo_chain.spice
 .include ../build/netlist/tia.spice
 
-* reltol as in the gain bench, relaxed with the LO running
-.options reltol=3e-3
+* reltol and the KLU solver as in the gain bench. With KLU in place of
+* Sparse the runs took 86 s of CPU time each on a loaded machine, where
+* they took 4.6 to 9.6 minutes in the clean-clone CI run of commit
+* b0cf674, and read the same gains and DC terms to 0.01 dB and 0.01 mV
+* at typical and fast_hot; at slow_cold Q read 18.797 against 18.793 dB
+* and the DC term 0.11 against 0.18 mV (signoff sim
+* signoff/mixer_core.toml core_gain at each corner, a copy of commit
+* 75dc374 with this option).
+.options reltol=3e-3 klu
 
 .param flo=433.92e6 fif=2e6 aoc=10m vcm=0.7
 * the bias is ideal here, so the core settles in a few IF time constants

@@ -4,6 +4,12 @@
 * ------------------------------------------------------------------
 .include common/drivers.spice
 
+* KLU in place of Sparse read every figure the same at the three corners
+* and both bands, in 1.0 CPU minute a run against 2.0 (signoff sim
+* lo_window at each corner, a copy of commit 75dc374 with this option,
+* against its runs without it on the same loaded machine)
+.options klu
+
 .param flo=433.92e6 vcm=0.7 duty=0.5
 .param settle=40n periods=5 stop={settle + periods/flo}
 .csparam flo={flo} settle={settle} stop={stop}

@@ -93,9 +93,17 @@ proc gain::run_figures {stimulus_path} {
         lo_mhz    [expr {1e-6 * $lo_frequency}]]
 }
 
+# "tclsh meas/gain.tcl macro" reads a run of the whole macro, whose deck
+# also records the supply current and the LO frequency; the drawn core's
+# core_gain bench runs it with no argument.
 if {[info script] eq $::argv0} {
     set folder $::env(SIGNOFF_DIR)
     set stimulus [file join $folder gain_stimulus.txt]
     set figures [gain::measure [file join $folder gain.txt] $stimulus]
-    record::figures [dict merge $figures [gain::run_figures $stimulus]]
+    switch -- [lindex $::argv 0] {
+        macro   { set figures [dict merge $figures [gain::run_figures $stimulus]] }
+        ""      {}
+        default { puts stderr "gain: unknown run '[lindex $::argv 0]'"; exit 1 }
+    }
+    record::figures $figures
 }

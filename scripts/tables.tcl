@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------
 # usage, from the project root:
 #   tclsh scripts/tables.tcl figures LOG PREFIX NAME ... >TABLE
+#   tclsh scripts/tables.tcl figures-at LOG PREFIX SETTINGS NAME ... >TABLE
 #   tclsh scripts/tables.tcl record RST HEADING NAME ... >TABLE
 #   tclsh scripts/tables.tcl check TABLE NAME ...
 
@@ -69,8 +70,10 @@ proc table::check {path names} {
 # "gain typical fif=2e6: conv_gain_db=11.2, gain_i_db=11.3". The swept
 # setting, when there is one, becomes the first column. signoff sim
 # prints the settings in alphabetical order, and those after the swept
-# one (flo=868300000.0 after fif) must be the same on every line.
-proc table::figures {log prefix names} {
+# one (flo=868300000.0 after fif) must be the same on every line. With
+# select, only the lines whose settings after the swept one are those
+# of select ("" for none) are read, and the others are skipped.
+proc table::figures {log prefix names {select "\0any"}} {
     set handle [open $log r]
     set text [read $handle]
     close $handle
@@ -83,6 +86,9 @@ proc table::figures {log prefix names} {
         }
         set rest [string range $line [string length $prefix] end]
         if {![regexp {^(?: (\w+)=([^:\s]+))?((?: \w+=[^:\s]+)*): (.*)$} $rest -> setting value others list]} {
+            continue
+        }
+        if {$select ne "\0any" && [string trim $others] ne $select} {
             continue
         }
         if {$sweep eq "" && ![llength $rows]} {
@@ -195,7 +201,7 @@ proc table::record {path heading names} {
 # ------------------------------------------------------------------
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
     set arguments [lassign $::argv command]
-    set usage "usage: tclsh scripts/tables.tcl figures LOG PREFIX NAME ... | record RST HEADING NAME ... | check TABLE NAME ..."
+    set usage "usage: tclsh scripts/tables.tcl figures LOG PREFIX NAME ... | figures-at LOG PREFIX SETTINGS NAME ... | record RST HEADING NAME ... | check TABLE NAME ..."
     if {[catch {
         switch -- $command {
             figures {
@@ -203,6 +209,12 @@ if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $
                     error $usage
                 }
                 puts [table::figures [lindex $arguments 0] [lindex $arguments 1] [lrange $arguments 2 end]]
+            }
+            figures-at {
+                if {[llength $arguments] < 4} {
+                    error $usage
+                }
+                puts [table::figures [lindex $arguments 0] [lindex $arguments 1] [lrange $arguments 3 end] [lindex $arguments 2]]
             }
             record {
                 if {[llength $arguments] < 3} {

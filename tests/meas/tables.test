@@ -71,6 +71,19 @@ test figures-fixed-mixed "a setting after the swept one that changes is an error
     table::figures $log "gain typical" {conv_gain_db}
 } -returnCodes error -match glob -result "*mixes the settings 'flo=868300000.0' and 'flo=433920000.0'*"
 
+test figures-select-band "select reads the lines of one band of a run that holds both" -setup {
+    set log [makeFile "gain typical fif=2e6: conv_gain_db=18.9\ngain typical fif=2e6 flo=868300000.0: conv_gain_db=17.3\ngain typical fif=4e6 flo=868300000.0: conv_gain_db=17.1\ngain typical fif=4e6: conv_gain_db=18.8\n" tables_bands.log]
+} -body {
+    list [table::figures $log "gain typical" {conv_gain_db} ""] \
+         [table::figures $log "gain typical" {conv_gain_db} flo=868300000.0]
+} -result [list "fif conv_gain_db\n2e6 18.9\n4e6 18.8" "fif conv_gain_db\n2e6 17.3\n4e6 17.1"]
+
+test figures-select-none "select that no line carries is an error" -setup {
+    set log [makeFile "gain typical fif=2e6: conv_gain_db=18.9\n" tables_nosel.log]
+} -body {
+    table::figures $log "gain typical" {conv_gain_db} flo=868300000.0
+} -returnCodes error -match glob -result "*has no line of figures*"
+
 test figures-failed-case "a case printed without its figure is an error" -setup {
     set log [makeFile "gain typical fif=1e6: conv_gain_db=19.0\ngain typical fif=2e6: failed: ngspice error\n" tables_failed.log]
 } -body {

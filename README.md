@@ -164,9 +164,11 @@ crossings of the specification's ranges and at 48% and 52% LO duty
 supply ramp with pd held low (doc/vdd_ramp.rst). Both read
 records/records.toml, which holds the crossings as corners and the ramp
 record's own rows. `make compression` runs the gain bench on transistors
-up to 220 mV at the source at every corner (doc/compression.rst), and
-`make plots` runs the benches and the model behind the datasheet's plots
-and draws them with gnuplot.
+up to 220 mV at the source at every corner (doc/compression.rst),
+`make band868` runs the whole wake-up, trim and reception and three
+mismatch draws of the I/Q phase with the LO at 868.3 MHz
+(doc/band868.rst), and `make plots` runs the benches and the model
+behind the datasheet's plots and draws them with gnuplot.
 `RECORDS_JOBS` limits the processes that these targets start.
 `make characteristics RUN="..."` writes the datasheet's table of every
 row (doc/characteristics.rst) from the report of the last `make signoff`.
