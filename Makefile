@@ -178,9 +178,9 @@ plots: all layout
 # both bands, since the rows of the 868 MHz band add the LO at 868.3 MHz
 # to each case (to each IF that --at gives, in the gain run).
 plots-draw:
-	tclsh scripts/tables.tcl figures-at $(PLOTS)/model.log "model typical" "" \
+	tclsh scripts/tables.tcl figures-at $(PLOTS)/model.log "model typical" flo=none \
 	    ron_ohm window_pct rf_ohm cf_pf tia_gain tia_pole_mhz out_sat_v out_knee >$(PLOTS)/model.txt
-	tclsh scripts/tables.tcl figures-at $(PLOTS)/gain.log "gain typical" "" \
+	tclsh scripts/tables.tcl figures-at $(PLOTS)/gain.log "gain typical" flo=none \
 	    conv_gain_db gain_i_db gain_q_db >$(PLOTS)/gain.txt
 	tclsh scripts/tables.tcl figures-at $(PLOTS)/model.log "model typical" flo=$(BAND868_PRINTED) \
 	    ron_ohm window_pct rf_ohm cf_pf tia_gain tia_pole_mhz out_sat_v out_knee >$(PLOTS)/model868.txt

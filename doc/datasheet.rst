@@ -10,7 +10,9 @@ pickup_mixer datasheet
 =============
 
 pickup_mixer is a 433.92 MHz quadrature passive down-converter for the
-SKY130 process. Each of its four mixer paths is a series pair of
+SKY130 process, and the same circuit receives in the 868 MHz band
+(863 to 870 MHz, characterised at its reference channel of 868.3 MHz)
+with no band input. Each of its four mixer paths is a series pair of
 nfet_01v8_lvt switches whose gates take two 50% LO phases a quarter period
 apart, so a path conducts only while both are high, for 25% of the
 period, and no AND gate is needed. The RF input is AC coupled on chip and
@@ -133,7 +135,7 @@ step and checks this for both clock phases.
 
 The waveforms below are the differential outputs of a trim run at
 typical through the wake-up and the search, for mismatch sample 1
-(make plots at commit 9dce89e, whose circuit is that of commit 7d8686c).
+(make plots, circuit of commit 75dc374).
 
 .. image:: wakeup_trim.png
 
@@ -155,14 +157,40 @@ fast_hot    ff      1.89 V 105 C   low
 
 .. include:: characteristics.rst
 
-The gain against the IF frequency at typical is shown below, from the
-gain bench on transistors and from the channel model with its
-parameters at typical (make plots at commit 9dce89e, whose circuit is
-that of commit 7d8686c). The model reads 0.33 to 0.55 dB above the
-transistors from 2 to 12 MHz, the figure at 12 MHz interpolated between
-two points of the model's sweep.
+The gain against the IF frequency at typical is shown below for both
+bands, from the gain bench on transistors and from the channel model
+with its parameters taken at typical at each band's LO frequency
+(make plots, circuit of commit 75dc374). The transistors read 18.88 to
+16.99 dB at 433.92 MHz and 17.29 to 15.44 dB at 868.3 MHz from 2 to
+12 MHz of IF; at 12 MHz the 868.3 MHz band is under 16 dB, whose row is
+taken at 2 MHz.
 
 .. image:: gain_if.png
+
+6.1 The 868 MHz band
+--------------------
+
+The rows of the 868 MHz band (names ending in _868 in the table above,
+and side by side with the 433.92 MHz rows below it) run the benches of
+the 433.92 MHz rows with the LO at 868.3 MHz and RF at LO+2 MHz. The LO
+chains and the skewed final drivers keep their gaps between adjacent
+windows in time, so the windows shrink to 15.5 to 19.4% of the shorter
+period with no overlap, and one set of driver sizes serves both bands
+(note "The 868 MHz band"). The gain falls by 1.2 to 2.0 dB against
+433.92 MHz, and the power of the awake macro rises with the LO path's
+switching, to 16.1 mW at typical (signoff sim gain --at flo=868.3e6,
+commit 75dc374). The coupling capacitor, the TIA
+input capacitors and the rf bias keep their values: their reactances at
+868.3 MHz are in the same note. The LO benches take a largest step of
+the same share of the LO period at both bands, 10 ps at 868.3 MHz.
+
+The whole wake-up, trim and reception at 868.3 MHz, and the I/Q phase
+and gain ratio over three fixed mismatch draws, are records kept in
+doc/band868.rst (make band868, circuit of commit 75dc374). Woken,
+trimmed and receiving at typical, the macro reads 17.30 dB on I and Q,
+a ready error of 0.20 mV, a wake-up of 2.168 us and 16.11 mW. Over the
+three draws the I/Q phase error reads 0.04 to 0.42 deg and the I gain
+lies 0.09 to 0.21 dB over the Q gain.
 
 7 Offset trim
 =============
@@ -262,9 +290,8 @@ fast_hot    -9.43             -11.05
 =========== ================= ===========
 
 The plot below gives the model's output tone at typical against the
-available power at the source (make plots at commit 9dce89e, whose
-circuit is that of commit 7d8686c), with the transistor points of the
-same record.
+available power at the source (make plots, circuit of commit
+75dc374), with the transistor points of the compression record.
 
 .. image:: compression.png
 

@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------
 # usage, from the project root:
 #   tclsh scripts/tables.tcl figures LOG PREFIX NAME ... >TABLE
-#   tclsh scripts/tables.tcl figures-at LOG PREFIX SETTINGS NAME ... >TABLE
+#   tclsh scripts/tables.tcl figures-at LOG PREFIX SETTING NAME ... >TABLE
 #   tclsh scripts/tables.tcl record RST HEADING NAME ... >TABLE
 #   tclsh scripts/tables.tcl check TABLE NAME ...
 
@@ -70,10 +70,17 @@ proc table::check {path names} {
 # "gain typical fif=2e6: conv_gain_db=11.2, gain_i_db=11.3". The swept
 # setting, when there is one, becomes the first column. signoff sim
 # prints the settings in alphabetical order, and those after the swept
-# one (flo=868300000.0 after fif) must be the same on every line. With
-# select, only the lines whose settings after the swept one are those
-# of select ("" for none) are read, and the others are skipped.
-proc table::figures {log prefix names {select "\0any"}} {
+# one (flo=868300000.0 after fif) must be the same on every line.
+#
+# select, where given, is one setting NAME=VALUE that a line must carry
+# to be read, and is then taken out of it, or NAME=none for the lines
+# that carry no NAME; the other lines are skipped. It reads one band of
+# a run that holds both.
+proc table::figures {log prefix names {select ""}} {
+    set select_name ""
+    if {$select ne "" && ![regexp {^(\w+)=(\S+)$} $select -> select_name select_value]} {
+        error "figures: '$select' is not a setting NAME=VALUE or NAME=none"
+    }
     set handle [open $log r]
     set text [read $handle]
     close $handle
@@ -85,11 +92,30 @@ proc table::figures {log prefix names {select "\0any"}} {
             continue
         }
         set rest [string range $line [string length $prefix] end]
-        if {![regexp {^(?: (\w+)=([^:\s]+))?((?: \w+=[^:\s]+)*): (.*)$} $rest -> setting value others list]} {
+        if {![regexp {^((?: \w+=[^:\s]+)*): (.*)$} $rest -> settings list]} {
             continue
         }
-        if {$select ne "\0any" && [string trim $others] ne $select} {
-            continue
+        if {$select_name ne ""} {
+            set kept {}
+            set found ""
+            foreach word $settings {
+                lassign [split $word =] name value
+                if {$name eq $select_name} {
+                    set found $value
+                } else {
+                    lappend kept $word
+                }
+            }
+            if {$select_value eq "none" ? $found ne "" : $found ne $select_value} {
+                continue
+            }
+            set settings $kept
+        }
+        set setting ""
+        set value ""
+        set others [lrange $settings 1 end]
+        if {[llength $settings]} {
+            lassign [split [lindex $settings 0] =] setting value
         }
         if {$sweep eq "" && ![llength $rows]} {
             set sweep $setting
@@ -97,7 +123,7 @@ proc table::figures {log prefix names {select "\0any"}} {
         } elseif {$setting ne $sweep} {
             error "figures: $log mixes the settings '$sweep' and '$setting' after '$prefix'"
         } elseif {$others ne $fixed} {
-            error "figures: $log mixes the settings '[string trim $fixed]' and '[string trim $others]' after '$prefix'"
+            error "figures: $log mixes the settings '[join $fixed]' and '[join $others]' after '$prefix'"
         }
         set figures [dict create]
         foreach word [split $list ","] {
@@ -201,7 +227,7 @@ proc table::record {path heading names} {
 # ------------------------------------------------------------------
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
     set arguments [lassign $::argv command]
-    set usage "usage: tclsh scripts/tables.tcl figures LOG PREFIX NAME ... | figures-at LOG PREFIX SETTINGS NAME ... | record RST HEADING NAME ... | check TABLE NAME ..."
+    set usage "usage: tclsh scripts/tables.tcl figures LOG PREFIX NAME ... | figures-at LOG PREFIX NAME=VALUE|NAME=none NAME ... | record RST HEADING NAME ... | check TABLE NAME ..."
     if {[catch {
         switch -- $command {
             figures {

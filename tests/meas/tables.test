@@ -74,7 +74,7 @@ test figures-fixed-mixed "a setting after the swept one that changes is an error
 test figures-select-band "select reads the lines of one band of a run that holds both" -setup {
     set log [makeFile "gain typical fif=2e6: conv_gain_db=18.9\ngain typical fif=2e6 flo=868300000.0: conv_gain_db=17.3\ngain typical fif=4e6 flo=868300000.0: conv_gain_db=17.1\ngain typical fif=4e6: conv_gain_db=18.8\n" tables_bands.log]
 } -body {
-    list [table::figures $log "gain typical" {conv_gain_db} ""] \
+    list [table::figures $log "gain typical" {conv_gain_db} flo=none] \
          [table::figures $log "gain typical" {conv_gain_db} flo=868300000.0]
 } -result [list "fif conv_gain_db\n2e6 18.9\n4e6 18.8" "fif conv_gain_db\n2e6 17.3\n4e6 17.1"]
 
@@ -83,6 +83,19 @@ test figures-select-none "select that no line carries is an error" -setup {
 } -body {
     table::figures $log "gain typical" {conv_gain_db} flo=868300000.0
 } -returnCodes error -match glob -result "*has no line of figures*"
+
+test figures-select-unswept "select reads a band of a run with no swept setting" -setup {
+    set log [makeFile "model typical: ron_ohm=43.0\nmodel typical flo=868300000.0: ron_ohm=58.6\n" tables_model.log]
+} -body {
+    list [table::figures $log "model typical" {ron_ohm} flo=none] \
+         [table::figures $log "model typical" {ron_ohm} flo=868300000.0]
+} -result [list "ron_ohm\n43.0" "ron_ohm\n58.6"]
+
+test figures-select-garbled "a select that is not a setting is an error" -setup {
+    set log [makeFile "model typical: ron_ohm=43.0\n" tables_garbled.log]
+} -body {
+    table::figures $log "model typical" {ron_ohm} flo
+} -returnCodes error -match glob -result "*not a setting*"
 
 test figures-failed-case "a case printed without its figure is an error" -setup {
     set log [makeFile "gain typical fif=1e6: conv_gain_db=19.0\ngain typical fif=2e6: failed: ngspice error\n" tables_failed.log]
