@@ -184,7 +184,7 @@ The tree is laid out as follows.
 | rtl/ | sequencer RTL |
 | model/ | real-number models of the channel, trim DAC and comparator, with the model's testbenches |
 | flow/ | the sequencer on the kit's stock OpenROAD flow, with its constraints and report scripts |
-| scripts/ | synthesis and SPICE conversion of the sequencer (generators), bench minutes, records, compression record, gnuplot scripts of the plots and their tables, datasheet table, layout picture |
+| scripts/ | synthesis and SPICE conversion of the sequencer (generators), bench minutes, records, compression record, 868 MHz band records, gnuplot scripts of the plots and their tables, datasheet table, layout picture |
 | layout/ | Magic Tcl script of the drawn core |
 | records/ | configuration and decks of the records kept in doc/ |
 | benches/ | ngspice testbenches, with shared drivers and the tied sequencer view in common/ |
