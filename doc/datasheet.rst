@@ -178,8 +178,10 @@ windows in time, so the windows shrink to 15.5 to 19.4% of the shorter
 period with no overlap, and one set of driver sizes serves both bands
 (note "The 868 MHz band"). The gain falls by 1.2 to 2.0 dB against
 433.92 MHz, and the power of the awake macro rises with the LO path's
-switching, to 16.1 mW at typical (signoff sim gain --at flo=868.3e6,
-commit 75dc374). The coupling capacitor, the TIA
+switching, to 16.11 mW at typical (row active_power_868); the same
+gain runs read 20.92 mW at fast_hot, over the 20 mW that the
+specification sets at typical (clean-clone CI run of commit 08dc93b,
+figures not held by a row). The coupling capacitor, the TIA
 input capacitors and the rf bias keep their values: their reactances at
 868.3 MHz are in the same note. The LO benches take a largest step of
 the same share of the LO period at both bands, 10 ps at 868.3 MHz.

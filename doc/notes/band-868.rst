@@ -83,3 +83,14 @@ slow_cold and fast_hot (w of 21.9 to 22.4% and Ron of 40 to 58 ohm in
 place of 25% and 40 ohm), and at 868.3 MHz it reads 7.89, 7.65 and
 9.04 dB (signoff sim noise at each corner with and without --at
 flo=868.3e6, commit 75dc374). It stays an estimate from .noise.
+
+5 Power
+=======
+
+The awake macro's power rises with the LO path's switching, which
+doubles with the LO frequency. The gain runs of the clean-clone CI run
+of commit 08dc93b read 12.24, 8.62 and 16.43 mW at typical, slow_cold
+and fast_hot at 433.92 MHz, and 16.11, 12.01 and 20.92 mW at 868.3 MHz.
+The row active_power_868 holds typical to 20 mW, as the specification's
+active_power row does at 433.92 MHz; at fast_hot the 868.3 MHz figure is
+0.92 mW over that figure, which no row holds.

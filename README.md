@@ -49,18 +49,19 @@ term and the phase symmetry of its extracted coupling. Each figure names
 the run that made it.
 
 The figures below come from the whole `.ci/run` on a clean clone of commit
-b0cf674 with an empty HOME (2026-12-25, 35.9 minutes on 8 cores), read
-from its report and post logs, unless a row names another run. mixer_core
+08dc93b with an empty HOME (2026-12-25, 66.5 minutes on 8 cores of a
+machine that ran then 1.6 times slower, see below), read from its report
+and post logs, unless a row names another run. mixer_core
 ended SIGNOFF PASS with both planted faults caught. pickup_mixer ended
 SIGNOFF PASS, with all three planted faults caught.
 
 | Row | typical | slow_cold | fast_hot | Limit | Source |
 |---|---|---|---|---|---|
 | conv_gain (gain bench) | 18.88 dB | 19.38 dB | 18.00 dB | at least 16 dB | extracted core |
-| conv_gain_extracted (core_gain bench) | 18.92 dB | 18.79 dB | 18.31 dB | at least 16 dB | extracted core |
+| conv_gain_extracted (core_gain bench) | 18.92 dB | 18.80 dB | 18.31 dB | at least 16 dB | extracted core |
 | core_phase_coupling (largest difference between phases) | 0.46 fF | | | at most 0.5 fF | extracted core |
 | gain_dc_term (gain bench, no mismatch, code zero) | 0.11 mV | 0.08 mV | 0.08 mV | at most 3 mV | extracted core |
-| core_dc_term (core_gain bench) | 0.10 mV | 0.18 mV | 0.16 mV | at most 3 mV | extracted core |
+| core_dc_term (core_gain bench) | 0.10 mV | 0.11 mV | 0.16 mV | at most 3 mV | extracted core |
 | function (woken, trimmed, receiving) | 18.90 dB | 19.49 dB | 18.01 dB | at least 16 dB | extracted core |
 | active_power | 12.23 mW | | | at most 20 mW, at typical | extracted core |
 | function_ready_settled (mean of 4 LO periods) | 0.57 mV | 0.32 mV | 0.35 mV | at most 10 mV | extracted core |
@@ -84,11 +85,30 @@ SIGNOFF PASS, with all three planted faults caught.
 | bias start-up to 2% | 127 ns | 267 ns | 85 ns | at most 1000 ns | schematic |
 | iq_phase_mismatch (3 samples, 10 ps step) | 0.026 to 0.222 deg | | | at most 2 deg | extracted core |
 | iq_phase (stretch, 20 ps step) | 0.04 deg | 0.02 deg | 0.09 deg | at most 2 deg | extracted core |
-| nf_dsb (stretch, estimate from .noise) | 7.1 dB | 5.8 dB | 8.5 dB | at most 12 dB | schematic |
+| nf_dsb (stretch, estimate from .noise) | 7.3 dB | 6.5 dB | 8.6 dB | at most 12 dB | schematic, window and Ron from the extracted core |
 | offset_lo_running (stretch, 10 samples) | 3.09 to 21.44 mV | | | no limit | extracted core |
+| conv_gain_868 (gain bench, LO at 868.3 MHz) | 17.29 dB | 17.37 dB | 16.84 dB | at least 16 dB | extracted core |
+| active_power_868 (awake macro, gain bench) | 16.11 mW | | | at most 20 mW, at typical | extracted core |
+| lo_window_868 | 17.68% | 15.47% | 19.40% | at most 25% | extracted core |
+| lo_overlap_868 | -84.3 ps | -109.7 ps | -64.5 ps | at most 0 ps | extracted core |
+| model_gain_match_868 | 0.60 dB | 0.84 dB | 0.83 dB | at most 1 dB | model against extracted core |
+| ip1db_868 (channel model) | -9.40 dBm | -8.01 dBm | -9.91 dBm | at least -18 dBm | model, parameters from the extracted core |
+| iq_phase_868 (stretch) | 0.015 deg | 0.034 deg | 0.031 deg | at most 2 deg | extracted core |
+| nf_dsb_868 (stretch, estimate from .noise) | 7.9 dB | 7.6 dB | 9.0 dB | at most 12 dB | schematic, window and Ron from the extracted core |
 | sequencer_bench, sequencer_reset (Icarus) | 0 failures, 0 unknowns | | | at most 0 | RTL |
 | sequencer_route, setup and hold slack (stock flow, slow and fast) | 0, 8.64 ns, 0.27 ns | | | 0, at least 0 | OpenROAD flow |
 | core_area (reported) | 7053 um2 | | | no limit | layout |
+
+The rows ending in _868 run the same benches with the LO at 868.3 MHz,
+the 868 MHz band's reference channel, and one set of LO driver sizes
+serves both bands (note "The 868 MHz band"). The awake macro's power at
+868.3 MHz reads 20.9 mW at fast_hot in the same gain runs, over the
+20 mW that the specification sets at typical, where it reads 16.1 mW;
+no row holds the other corners. The whole wake-up and three mismatch
+draws at 868.3 MHz are in doc/band868.rst. The noise estimate now takes
+the drawn core's window and switch resistance at the run's LO frequency
+in place of an ideal 25% window and 40 ohm, which moved it by 0.1 to
+0.7 dB at 433.92 MHz.
 
 The core's phase nets run between vss shields, which doubled its area
 (3203 um2 before) and cut the largest difference between the phases in
@@ -117,6 +137,19 @@ pins with pulses from 0.9 us after pd falls, trim_lo averages 24 LO
 periods from 120 ns after the LO starts, the longest own rows start
 first, and each planted fault of the channel runs with three jobs.
 The tests ran beside the sign-off.
+
+The clean-clone CI run of commit 08dc93b, which adds the 868 MHz band's
+rows, passed in 66.5 minutes with 542 bench-minutes. Its decks of
+function, trim, trim_lo and powerdown are those of commit b0cf674, and
+their runs took 1.6 times as long (function at typical 1959 against
+1192 s, trim_lo sample 1 397 against 298 s, trim 58.4 against 36.8
+bench-minutes), so the machine ran slower for that run; at the speed of
+the run of commit b0cf674 its sign-off would take about 42 minutes
+(66.5 minutes less 5.1 of planted faults, over 1.6, and 3.3 for the
+faults). The 868 MHz rows add the gain bench at 868.3 MHz at three
+corners with a 10 ps step, the model, lo_window and noise benches at
+868.3 MHz, and KLU in the core_gain and lo_window benches takes off
+about 20 CPU-minutes.
 
 Where a row reads "up to", the report gives the worst case and the range.
 The crossings of the specification's ranges are kept in doc/crossings.rst
