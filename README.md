@@ -149,7 +149,10 @@ the run of commit b0cf674 its sign-off would take about 42 minutes
 faults). The 868 MHz rows add the gain bench at 868.3 MHz at three
 corners with a 10 ps step, the model, lo_window and noise benches at
 868.3 MHz, and KLU in the core_gain and lo_window benches takes off
-about 20 CPU-minutes.
+about 20 CPU-minutes. A second clean-clone CI run of the same commit
+passed in 59.3 minutes with 487 bench-minutes, its function run at
+typical taking 1780 s (1.5 times that of the run of commit b0cf674),
+which scales to about 40 minutes in the same way.
 
 Where a row reads "up to", the report gives the worst case and the range.
 The crossings of the specification's ranges are kept in doc/crossings.rst
