@@ -84,6 +84,10 @@ SIGNOFF_JOBS_mixer_core := 1
 # so the three corners run at once. The extra job costs the benches
 # before it little, since they keep every core busy either way.
 SIGNOFF_JOBS_pickup_mixer := $(shell expr $$(nproc) + 1)
+#
+# The crossings take two jobs, so that their two gain runs start at once
+# and the loop benches follow.
+SIGNOFF_JOBS_crossings := 2
 
 signoff: all layout
 	@rm -rf build/status

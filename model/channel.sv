@@ -14,8 +14,8 @@ module channel #(
     parameter real window      = 0.22,
 
     // TIA
-    parameter real rf_ohm      = 2200.0,
-    parameter real cf_farad    = 4.45e-12,
+    parameter real rf_ohm      = 3200.0,
+    parameter real cf_farad    = 3.05e-12,
     parameter real tia_gain    = 282.0,
     parameter real tia_pole_hz = 0.76e6,
     parameter real out_sat_v   = 1.0,

@@ -9,8 +9,8 @@ module channel_sweep_tb;
     // with iverilog -P
     parameter real ron_ohm      = 40.0;
     parameter real window_pct   = 22.0;
-    parameter real rf_ohm       = 2200.0;
-    parameter real cf_pf        = 4.45;
+    parameter real rf_ohm       = 3200.0;
+    parameter real cf_pf        = 3.05;
     parameter real tia_gain     = 282.0;
     parameter real tia_pole_mhz = 0.76;
     parameter real out_sat_v    = 1.0;

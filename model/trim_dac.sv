@@ -9,7 +9,7 @@
 // high, which steers the magnitude to outp, gives a negative current.
 module trim_dac_model #(
     parameter real IBIAS_A   = 10e-6,
-    parameter int  MB_UNITS  = 22,
+    parameter int  MB_UNITS  = 32,
     parameter int  MS0_UNITS = 2,
     parameter int  MS1_UNITS = 4,
     parameter int  MS2_UNITS = 8,

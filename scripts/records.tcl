@@ -14,7 +14,7 @@ set kinds {
         title   "pickup_mixer crossings"
         what    "Each block's shortest bench was run"
         where   "at the crossings of the specification's ranges listed in"
-        corners {ss_hot_low ff_cold_high ff_hot_low tt_hot_low ss_cold_passives_low ff_hot_passives_high}
+        corners {ss_hot_low ff_cold_high ff_hot_low tt_hot_low ss_hot_passives_low ss_cold_passives_low ff_hot_passives_high}
         benches {
             lo_window  {lo_rail, lo_chain, mixer_core}
             tia_loop   tia

@@ -248,24 +248,24 @@ C {devices/lab_pin.sym} 3100 710 0 0 {name=l146 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 3080 680 0 0 {name=l147 sig_type=std_logic lab=vss}
 T {700 ohm cancels the Miller zero} 3160 670 0 0 0.2 0.2 {}
 T {feedback, input capacitors and hold} 4000 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 4000 -440 0 0 {name=RFP W=2 L=12.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4000 -440 0 0 {name=RFP W=2 L=18.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4000 -470 0 0 {name=l148 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 4000 -410 0 0 {name=l149 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 3980 -440 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {Rf 2.2 kohm, 2 um wide for 0.23 mA at full swing and matching} 4060 -450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 -280 0 0 {name=CFP W=47 L=47 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {Rf 3.2 kohm keeps 16 dB at ss, 105 C, 1.71 V with low poly; 2 um wide for matching} 4060 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 -280 0 0 {name=CFP W=38.9 L=38.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 4000 -310 0 0 {name=l151 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 4000 -250 0 0 {name=l152 sig_type=std_logic lab=inp}
-T {Cf 4.45 pF, IF pole near 16 MHz} 4060 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4000 -120 0 0 {name=RFN W=2 L=12.3 model=res_high_po spiceprefix=X mult=1}
+T {Cf 3.05 pF, IF pole near 16 MHz} 4060 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4000 -120 0 0 {name=RFN W=2 L=18.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 4000 -150 0 0 {name=l153 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 4000 -90 0 0 {name=l154 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 3980 -120 0 0 {name=l155 sig_type=std_logic lab=vss}
-T {Rf 2.2 kohm, as RFP} 4060 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 40 0 0 {name=CFN W=47 L=47 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {Rf 3.2 kohm, as RFP} 4060 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 40 0 0 {name=CFN W=38.9 L=38.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 4000 10 0 0 {name=l156 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 4000 70 0 0 {name=l157 sig_type=std_logic lab=inn}
-T {Cf 4.45 pF} 4060 30 0 0 0.2 0.2 {}
+T {Cf 3.05 pF} 4060 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4000 200 0 0 {name=CINP W=86 L=86 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 4000 170 0 0 {name=l158 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 4000 230 0 0 {name=l159 sig_type=std_logic lab=vss}
@@ -291,7 +291,7 @@ C {sky130_fd_pr/res_high_po.sym} 4900 -440 0 0 {name=RSP W=1 L=60 model=res_high
 C {devices/lab_pin.sym} 4900 -470 0 0 {name=l170 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 4900 -410 0 0 {name=l171 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 4880 -440 0 0 {name=l172 sig_type=std_logic lab=vss}
-T {20 kohm sense, 9 x Rf keeps the differential load light} 4960 -450 0 0 0.2 0.2 {}
+T {20 kohm sense, 6 x Rf keeps the differential load light} 4960 -450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4900 -280 0 0 {name=CSP W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 4900 -310 0 0 {name=l173 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 4900 -250 0 0 {name=l174 sig_type=std_logic lab=sense}

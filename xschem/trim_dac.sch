@@ -18,12 +18,12 @@ C {devices/ipin.sym} 0 -180 0 0 {name=p9 lab=en}
 C {devices/ipin.sym} 0 -140 0 0 {name=p10 lab=ibias}
 C {devices/iopin.sym} 0 -100 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} 0 -60 0 0 {name=p12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MB[21:0] W=0.6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MB[31:0] W=0.6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l3 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {diode for the 10 uA reference, 22 units of 0.4545 uA} 260 90 0 0 0.2 0.2 {}
+T {diode for the 10 uA reference, 32 units of 0.3125 uA for a 2 mV step through Rf} 260 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=MPD W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 70 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 520 130 0 0 {name=l2 sig_type=std_logic lab=vss}
@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 820 70 0 0 {name=l5 sig_type=std_logic lab=dh}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l7 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {half-LSB unit, one unit of 0.4545 uA} 860 90 0 0 0.2 0.2 {}
+T {half-LSB unit, one unit of 0.3125 uA} 860 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -100 0 0 {name=MONH W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -130 0 0 {name=l5 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 820 -70 0 0 {name=l6 sig_type=std_logic lab=dh}
@@ -155,7 +155,7 @@ C {devices/lab_pin.sym} 2720 -130 0 0 {name=l5 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2720 -70 0 0 {name=l6 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 2680 -100 0 0 {name=l7 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 2720 -100 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {sign switch, 28.6 uA full scale with under 30 mV drop} 2760 -110 0 0 0.2 0.2 {}
+T {sign switch, 19.7 uA full scale with under 30 mV drop} 2760 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -300 0 0 {name=MSN W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -330 0 0 {name=l9 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2720 -270 0 0 {name=l10 sig_type=std_logic lab=x}

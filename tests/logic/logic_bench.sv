@@ -14,8 +14,8 @@ module logic_bench;
 
     // designed trim step at the TIA output, transimpedance and DAC unit
     localparam real DESIGN_LSB_V  = 2e-3;
-    localparam real DESIGN_OHM    = 2200;
-    localparam real DESIGN_UNIT_A = 10e-6 / 22;
+    localparam real DESIGN_OHM    = 3200;
+    localparam real DESIGN_UNIT_A = 10e-6 / 32;
 
     // ------------------------------------------------------------------
     // Pins and sequencer
