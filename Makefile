@@ -85,9 +85,9 @@ SIGNOFF_JOBS_mixer_core := 1
 # before it little, since they keep every core busy either way.
 SIGNOFF_JOBS_pickup_mixer := $(shell expr $$(nproc) + 1)
 #
-# The crossings take two jobs, so that their two gain runs start at once
-# and the loop benches follow.
-SIGNOFF_JOBS_crossings := 2
+# The crossings take one job: their one gain run and the short loop
+# benches after it end well before the channel's configuration.
+SIGNOFF_JOBS_crossings := 1
 
 signoff: all layout
 	@rm -rf build/status

@@ -194,6 +194,34 @@ a ready error of 0.20 mV, a wake-up of 2.168 us and 16.11 mW. Over the
 three draws the I/Q phase error reads 0.04 to 0.42 deg and the I gain
 lies 0.09 to 0.21 dB over the Q gain.
 
+6.2 Crossings of passives against transistors
+---------------------------------------------
+
+The poly resistors and MIM capacitors vary apart from the transistors on
+silicon, while the corners above move them together. The configuration
+signoff/crossings.toml runs the crossings listed below, with the gain
+row where the gain is least and the TIA and common-mode loop margins at
+all three. The gain follows Rf (3.2 kohm, res_high_po), so it is least
+with slow switches, hot, at 1.71 V and with low poly. The figures come
+from the clean-clone CI run of commit b9caf4c, in which the gain row
+also ran at ss_cold_passives_low.
+
+==================== ======= ====== ====== ====== ======== ========== =========
+Crossing             Process Supply Temp.  R, C   Gain     TIA margin CM margin
+==================== ======= ====== ====== ====== ======== ========== =========
+ss_hot_passives_low  ss      1.71 V 105 C  low    18.13 dB 67.1 deg   57.0 deg
+ss_cold_passives_low ss      1.71 V -40 C  low    20.19 dB 64.5 deg   54.3 deg
+ff_hot_passives_high ff      1.89 V 105 C  high   not run  90.8 deg   80.0 deg
+==================== ======= ====== ====== ====== ======== ========== =========
+
+The limits are those of the sign-off rows: a gain of at least 16 dB and
+margins of at least 45 deg. With the LO at 868.3 MHz the gain bench
+reads 14.95 dB at ss_hot_passives_low (signoff sim
+records/records.toml gain, circuit of commit b9caf4c), under the 16 dB
+of the 868 MHz band's gain row. That case is not mended and stands in
+signoff/pending (note "Conversion gain short at ss, 105 C and 1.71 V,
+poly low").
+
 7 Offset trim
 =============
 

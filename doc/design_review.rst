@@ -444,6 +444,12 @@ that covers it.
        the 50 ps step (signoff sim gain_mismatch --samples 3, commit
        5b5c90a); the third draw read 0.249 deg with a 5 ps step (note
        "I/Q phase error set by the gain bench's step").
+   * - E6
+     - Gain 14.85 dB at ss, 1.71 V, 105 C with low poly.
+     - high
+     - Rf 3.2 kohm, Cf 3.05 pF, DAC reference 32 units (note
+       "Conversion gain short at ss, 105 C and 1.71 V, poly low").
+     - Row conv_gain_crossing.
 
 4 Findings of the model, the logic bench and the flow
 =====================================================

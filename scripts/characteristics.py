@@ -31,9 +31,9 @@ def load_rows():
     rows = []
     with open(CONFIG, "rb") as handle:
         config = tomllib.load(handle)
-    include = config.get("include")
-    if include:
-        with open(include, "rb") as handle:
+    include = config.get("include", [])
+    for path in [include] if isinstance(include, str) else include:
+        with open(path, "rb") as handle:
             rows += tomllib.load(handle).get("spec", [])
     rows += config.get("spec", [])
     return rows

@@ -32,7 +32,7 @@ The blocks are listed below.
 | lo_rail | xschem | hvt header and decap: the LO path's supply vlo, off in power-down |
 | lo_chain | xschem | LO input buffer, held by its first gate until the park is released |
 | mixer_core | xschem, Magic | 8 series-pair switches and the 4 final LO drivers with park, drawn by layout/mixer_core.tcl |
-| tia | xschem | two-stage inverter-based TIA, Rf 2.2 kohm, Cf 4.45 pF, hold switches, CM loop |
+| tia | xschem | two-stage inverter-based TIA, Rf 3.2 kohm, Cf 3.05 pF, hold switches, CM loop |
 | trim_dac | xschem | signed 5-bit current DAC, half LSB added after the search |
 | comparator | xschem | StrongARM latch and SR latch |
 | bias | xschem | current reference with start-up, power-on reset, vcm buffer |
@@ -175,9 +175,13 @@ make test       # measurement and logic tests beside make signoff
 The project needs `signoff`, the project's sign-off tool, which runs every
 bench at the corners of signoff/pickup_mixer.limits.toml and holds each
 figure to its row, and checks the drawn core (DRC in KLayout and Magic,
-LVS, extraction and its gain) in signoff/mixer_core.toml. Every bench of
-signoff/pickup_mixer.toml simulates the extracted core and the other
-blocks as schematics. Only a last line SIGNOFF PASS is signed off. A last line
+LVS, extraction and its gain) in signoff/mixer_core.toml. The crossings
+of passives against transistors (ss with the poly and MIM low, ff with
+them high) are corners of a third configuration, signoff/crossings.toml,
+which holds the gain and the TIA's loop margins there. The macro's cells
+and benches are in signoff/parts/macro.toml, which both macro
+configurations include. Every bench of the macro simulates the extracted
+core and the other blocks as schematics. Only a last line SIGNOFF PASS is signed off. A last line
 SIGNOFF OPEN means that every failing item stands in signoff/pending, each
 with its reason; the macro is not signed off while any does.
 
@@ -198,8 +202,9 @@ too, in doc/: `make crossings` runs each block's shortest bench at the
 crossings of the specification's ranges and at 48% and 52% LO duty
 (doc/crossings.rst, doc/duty.rst), and `make records` runs the gate-level
 supply ramp with pd held low (doc/vdd_ramp.rst). Both read
-records/records.toml, which holds the crossings as corners and the ramp
-record's own rows. `make compression` runs the gain bench on transistors
+records/records.toml, which holds the other crossings as corners, takes
+those of passives against transistors from signoff/crossings.toml, and
+holds the ramp record's own rows. `make compression` runs the gain bench on transistors
 up to 220 mV at the source at every corner (doc/compression.rst),
 `make band868` runs the whole wake-up, trim and reception and three
 mismatch draws of the I/Q phase with the LO at 868.3 MHz
@@ -226,5 +231,5 @@ The tree is laid out as follows.
 | benches/ | ngspice testbenches, with shared drivers and the tied sequencer view in common/ |
 | meas/ | Tcl measurements run after each bench |
 | tests/ | tcltest suites (meas/), Icarus tests (rtl/), the logic bench and its tests (logic/), records and their generating decks (cases/), planted faults (faults/) |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| signoff/ | sign-off configurations, their shared cells and benches (parts/), locked limits and the pending list |
 | doc/ | datasheet, design review and notes on design failures |
