@@ -135,7 +135,8 @@ step and checks this for both clock phases.
 
 The waveforms below are the differential outputs of a trim run at
 typical through the wake-up and the search, for mismatch sample 1
-(make plots, circuit of commit 75dc374).
+(make plots, circuit of commit 75dc374, with Rf 2.2 kohm and the DAC
+step of 2 mV that Rf 3.2 kohm keeps; not drawn again since).
 
 .. image:: wakeup_trim.png
 
@@ -160,10 +161,12 @@ fast_hot    ff      1.89 V 105 C   low
 The gain against the IF frequency at typical is shown below for both
 bands, from the gain bench on transistors and from the channel model
 with its parameters taken at typical at each band's LO frequency
-(make plots, circuit of commit 75dc374). The transistors read 18.88 to
-16.99 dB at 433.92 MHz and 17.29 to 15.44 dB at 868.3 MHz from 2 to
-12 MHz of IF; at 12 MHz the 868.3 MHz band is under 16 dB, whose row is
-taken at 2 MHz.
+(make plots, circuit of commit 75dc374, with Rf 2.2 kohm; not drawn
+again since Rf was raised to 3.2 kohm). On that circuit the transistors
+read 18.88 to 16.99 dB at 433.92 MHz and 17.29 to 15.44 dB at 868.3 MHz
+from 2 to 12 MHz of IF. The gain at 2 MHz has since risen by the ratio
+of the two Rf values, about 3.3 dB, and the IF pole stays near 16 MHz,
+since Rf Cf is unchanged.
 
 .. image:: gain_if.png
 
@@ -178,9 +181,9 @@ windows in time, so the windows shrink to 15.5 to 19.4% of the shorter
 period with no overlap, and one set of driver sizes serves both bands
 (note "The 868 MHz band"). The gain falls by 1.2 to 2.0 dB against
 433.92 MHz, and the power of the awake macro rises with the LO path's
-switching, to 16.11 mW at typical (row active_power_868); the same
-gain runs read 20.92 mW at fast_hot, over the 20 mW that the
-specification sets at typical (clean-clone CI run of commit 08dc93b,
+switching, to 16.07 mW at typical (row active_power_868); the same
+gain runs read 20.89 mW at fast_hot, over the 20 mW that the
+specification sets at typical (clean-clone CI run of commit c6de6ff,
 figures not held by a row). The coupling capacitor, the TIA
 input capacitors and the rf bias keep their values: their reactances at
 868.3 MHz are in the same note. The LO benches take a largest step of
@@ -188,7 +191,8 @@ the same share of the LO period at both bands, 10 ps at 868.3 MHz.
 
 The whole wake-up, trim and reception at 868.3 MHz, and the I/Q phase
 and gain ratio over three fixed mismatch draws, are records kept in
-doc/band868.rst (make band868, circuit of commit 75dc374). Woken,
+doc/band868.rst (make band868, circuit of commit 75dc374, with Rf
+2.2 kohm; not run again since). Woken,
 trimmed and receiving at typical, the macro reads 17.30 dB on I and Q,
 a ready error of 0.20 mV, a wake-up of 2.168 us and 16.11 mW. Over the
 three draws the I/Q phase error reads 0.04 to 0.42 deg and the I gain
@@ -203,8 +207,9 @@ signoff/crossings.toml runs the crossings listed below, with the gain
 row where the gain is least and the TIA and common-mode loop margins at
 all three. The gain follows Rf (3.2 kohm, res_high_po), so it is least
 with slow switches, hot, at 1.71 V and with low poly. The figures come
-from the clean-clone CI run of commit b9caf4c, in which the gain row
-also ran at ss_cold_passives_low.
+from the clean-clone CI run of commit c6de6ff, except the gain at
+ss_cold_passives_low, which comes from that of commit b9caf4c, where the
+gain row also ran there (the circuit is the same).
 
 ==================== ======= ====== ====== ====== ======== ========== =========
 Crossing             Process Supply Temp.  R, C   Gain     TIA margin CM margin
@@ -230,14 +235,16 @@ the TIA inputs, with 2 mV steps at the output, and adds half a step
 after the last decision. The residual is read with the LO parked, after
 ready, as the worse of I and Q. The rows offset_trimmed (20 mismatch
 samples a corner) and trim_injected (known offsets of about +-20, +-45
-and +-60 mV drawn through a 20 kohm kit resistor into one TIA input) in
+and +-60 mV drawn through a 29 kohm kit resistor into one TIA input) in
 the table of section 6 give it over the mismatch and the injected
 cases. The offset with the LO running (offset_lo_running, 10 samples at
 typical) is larger, since the trim is made with the LO parked and
 mismatch of the TIA's input pair, the switches and the LO edges makes
-more offset while the LO runs. It reads 3.09 to 21.44 mV with I and Q of
-either sign (note "Output offset with the LO running"). It is a stretch
-row, reported and not gated.
+more offset while the LO runs. It reads 4.07 to 32.60 mV with I and Q of
+either sign (note "Output offset with the LO running"), against 3.09 to
+21.44 mV with Rf at 2.2 kohm, since the TIA's input offset sees a noise
+gain set by Rf while the LO runs.
+It is a stretch row, reported and not gated.
 
 8 Channel model
 ===============
@@ -282,34 +289,35 @@ from an AC run of the TIA loaded by the mixer's source resistance, and
 Vsat and p from DC sweeps of its input current. The same bench runs the
 whole channel on transistors and the model in Icarus, and prints the
 model's gain error and input 1 dB compression. The table below gives the
-parameters as read at each corner (signoff sim model, commit 8804aec,
+parameters as read at each corner (clean-clone CI run of commit c6de6ff,
 drawn core extracted, other blocks as schematics).
 
 ==================== ========= ========= =========
 Parameter            typical   slow_cold fast_hot
 ==================== ========= ========= =========
-Ron (ohm)            42.5      56.7      39.9
-w (%)                22.28     22.23     22.70
-Rf (ohm)             2200      2423      1970
-Cf (pF)              4.50      5.04      4.00
-A0                   367       345       295
-fp (MHz)             2.47      2.36      3.14
-Zt at DC (ohm)       2131      2344      1900
-Vsat (V)             1.356     1.370     1.281
-p                    6.95      6.96      4.63
-Model gain (dB)      19.39     18.98     18.81
-Transistors, I (dB)  18.88     18.73     18.11
-Transistors, Q (dB)  18.92     18.73     18.06
-Gain error (dB)      0.52      0.26      0.74
-IP1dB (dBm)          -10.9     -10.4     -11.0
+Ron (ohm)            43.0      57.8      40.3
+w (%)                21.96     21.89     22.43
+Rf (ohm)             3208      3534      2875
+Cf (pF)              3.09      3.46      2.75
+A0                   452       438       355
+fp (MHz)             2.10      1.98      2.72
+Zt at DC (ohm)       3098      3410      2759
+Vsat (V)             1.361     1.367     1.286
+p                    6.20      7.47      4.22
+Model gain (dB)      22.50     22.04     21.95
+Transistors, I (dB)  22.18     22.65     21.32
+Transistors, Q (dB)  22.17     22.66     21.30
+Gain error (dB)      0.34      0.62      0.65
+IP1dB (dBm)          -14.0     -13.5     -14.2
 ==================== ========= ========= =========
 
-The model is checked against the compression record on transistors
+The model was checked against the compression record on transistors
 (make compression, circuit of commit 05f367d), which gives the input
 1 dB compression in the table below with the model's figure at the same
-corner. The model places it within 1.6 dB of the transistors, lower at
-typical and fast_hot and higher at slow_cold. Every corner meets the
--18 dBm row with more than 6 dB to spare.
+corner. That record was made with Rf at 2.2 kohm and has not been run
+again since Rf was raised to 3.2 kohm. On that circuit the model placed
+the compression within 1.6 dB of the transistors, lower at typical and
+fast_hot and higher at slow_cold.
 
 =========== ================= ===========
 Corner      Transistors (dBm) Model (dBm)
@@ -319,9 +327,14 @@ slow_cold   -11.49            -10.41
 fast_hot    -9.43             -11.05
 =========== ================= ===========
 
+With Rf at 3.2 kohm the gain is about 3.3 dB higher at the same output
+swing, and the model reads -14.2 to -13.5 dBm (table above), 3.8 dB or
+more above the -18 dBm row.
+
 The plot below gives the model's output tone at typical against the
 available power at the source (make plots, circuit of commit
-75dc374), with the transistor points of the compression record.
+75dc374, with Rf 2.2 kohm), with the transistor points of the
+compression record.
 
 .. image:: compression.png
 
@@ -356,8 +369,8 @@ the phases).
 .. image:: mixer_core_layout.png
 
 The other blocks are not drawn, so the macro's area is not measured.
-Its MIM capacitors alone take 62,200 um2 (the sum of W x L of every
-cap_mim_m3_1 in the netlists of commit 8804aec, flattened from the top
+Its MIM capacitors alone take 59,400 um2 (the sum of W x L of every
+cap_mim_m3_1 in the netlists of commit b9caf4c, flattened from the top
 level), most of it the TIAs' input and feedback capacitors and the rf
 coupling capacitor. Devices and lower metal can lie under them, so
-0.062 mm2 is a lower bound of the macro's area, not an estimate of it.
+0.059 mm2 is a lower bound of the macro's area, not an estimate of it.

@@ -41,24 +41,24 @@ place of 22, so that its step at the output stays 2 mV
 (2 x 10 uA / 32 x 3.2 kohm). Two sizes were run at the failing corner,
 on scratch copies whose netlists are those of the commit named:
 
-============================ =========== ============= ============
-Rf                           433.92 MHz  868.3 MHz     Circuit
-============================ =========== ============= ============
-2.2 kohm                     14.85 dB    11.69 dB      e9cbffd
-2.9 kohm, Cf 3.37 pF, 29 u   17.25 dB    14.08 dB      scratch copy
-3.2 kohm, Cf 3.05 pF, 32 u   18.13 dB    14.95 dB      b9caf4c
-============================ =========== ============= ============
+================================ =========== ========== ============
+Rf, Cf, DAC reference units      433.92 MHz  868.3 MHz  Circuit
+================================ =========== ========== ============
+2.2 kohm, 4.45 pF, 22            14.85 dB    11.69 dB   e9cbffd
+2.9 kohm, 3.37 pF, 29            17.25 dB    14.08 dB   scratch copy
+3.2 kohm, 3.05 pF, 32            18.13 dB    14.95 dB   b9caf4c
+================================ =========== ========== ============
 
 3.2 kohm was taken for its 2.1 dB of margin at the worst crossing. At
-ss, -40 C and 1.71 V with low poly the gain reads 20.19 dB (signoff sim
-signoff/crossings.toml gain --corner ss_cold_passives_low, commit
-b9caf4c). The loop margins rose, since Cf is a smaller share of the
-input capacitance: the TIA loop reads 71.2 to 90.8 deg and the CM loop
+ss, -40 C and 1.71 V with low poly the gain reads 20.19 dB (clean-clone
+CI run of commit b9caf4c). The loop margins rose, since Cf is a smaller share of the
+input capacitance: the TIA loop reads 64.5 to 90.8 deg and the CM loop
 54.3 to 80.0 deg over the sign-off corners and the three crossings
-(signoff sim records/records.toml tia_loop and cm_loop, same circuit).
-The common mode settles more slowly after a kick with the LO parked,
-because the input common mode follows Rf into the input capacitors
-(154 against 108 ns at slow_cold, limit 200 ns).
+(clean-clone CI run of commit c6de6ff), against 62.4 and 60.7 deg at
+slow_cold before. The common mode settles more slowly after a kick with
+the LO parked, because the input common mode follows Rf into the input
+capacitors (154 against 108 ns at slow_cold, limit 200 ns, signoff sim
+cm_loop on copies of both circuits).
 
 The trim_inject bench drew its injected current through 20 kohm from a
 source at 0.7 V plus inject_mv x 20 kohm / Rf, so with the larger Rf the

@@ -49,55 +49,74 @@ term and the phase symmetry of its extracted coupling. Each figure names
 the run that made it.
 
 The figures below come from the whole `.ci/run` on a clean clone of commit
-08dc93b with an empty HOME (2026-12-25, 66.5 minutes on 8 cores of a
-machine that ran then 1.6 times slower, see below), read from its report
-and post logs, unless a row names another run. mixer_core
-ended SIGNOFF PASS with both planted faults caught. pickup_mixer ended
-SIGNOFF PASS, with all three planted faults caught.
+c6de6ff with an empty HOME (2026-12-26, 107.4 minutes on 8 cores, see
+below), read from its report and post logs, unless a row names another
+run. mixer_core ended SIGNOFF PASS with both planted faults caught,
+pickup_mixer SIGNOFF PASS with all three planted faults caught, and
+crossings SIGNOFF PASS.
 
 | Row | typical | slow_cold | fast_hot | Limit | Source |
 |---|---|---|---|---|---|
-| conv_gain (gain bench) | 18.88 dB | 19.38 dB | 18.00 dB | at least 16 dB | extracted core |
-| conv_gain_extracted (core_gain bench) | 18.92 dB | 18.80 dB | 18.31 dB | at least 16 dB | extracted core |
+| conv_gain (gain bench) | 22.14 dB | 22.64 dB | 21.27 dB | at least 16 dB | extracted core |
+| conv_gain_extracted (core_gain bench) | 22.18 dB | 22.04 dB | 21.58 dB | at least 16 dB | extracted core |
 | core_phase_coupling (largest difference between phases) | 0.46 fF | | | at most 0.5 fF | extracted core |
-| gain_dc_term (gain bench, no mismatch, code zero) | 0.11 mV | 0.08 mV | 0.08 mV | at most 3 mV | extracted core |
-| core_dc_term (core_gain bench) | 0.10 mV | 0.11 mV | 0.16 mV | at most 3 mV | extracted core |
-| function (woken, trimmed, receiving) | 18.90 dB | 19.49 dB | 18.01 dB | at least 16 dB | extracted core |
-| active_power | 12.23 mW | | | at most 20 mW, at typical | extracted core |
-| function_ready_settled (mean of 4 LO periods) | 0.57 mV | 0.32 mV | 0.35 mV | at most 10 mV | extracted core |
-| LO ripple at the outputs (reported, rms) | 15.7 mV | 9.7 mV | 20.4 mV | no limit | extracted core |
-| function_hold_offset (2 samples, hold bench) | 1.81 and 2.85 mV | | | at most 8 mV | extracted core |
+| gain_dc_term (gain bench, no mismatch, code zero) | 0.17 mV | 0.09 mV | 0.12 mV | at most 3 mV | extracted core |
+| core_dc_term (core_gain bench) | 0.16 mV | 0.20 mV | 0.24 mV | at most 3 mV | extracted core |
+| function (woken, trimmed, receiving) | 22.19 dB | 22.75 dB | 21.26 dB | at least 16 dB | extracted core |
+| active_power | 12.20 mW | | | at most 20 mW, at typical | extracted core |
+| function_ready_settled (mean of 4 LO periods) | 0.68 mV | 0.65 mV | 0.20 mV | at most 10 mV | extracted core |
+| LO ripple at the outputs (reported, rms) | 17.7 mV | 11.0 mV | 22.6 mV | no limit | extracted core |
+| function_hold_offset (2 samples, hold bench) | 0.44 and 2.27 mV | | | at most 8 mV | extracted core |
 | wakeup (every trim sample) | 2.151 us | 2.151 us | 2.151 us | at most 3 us | extracted core |
 | pd_current (1.2 us after pd rises, an upper bound) | 0.51 uA | 0.41 uA | 2.60 uA | at most 5 uA | extracted core |
 | pd_current_margin | | | 2.60 uA | at most 3.5 uA, at fast_hot | extracted core |
-| offset_trimmed (20 samples a corner) | up to 2.85 mV | up to 2.71 mV | up to 2.51 mV | at most 8 mV | extracted core |
-| trim_injected (+-20, +-45, +-60 mV) | up to 0.80 mV | up to 0.97 mV | up to 0.91 mV | at most 8 mV | extracted core |
-| ip1db (channel model) | -10.78 dBm | -10.24 dBm | -10.94 dBm | at least -18 dBm | model, parameters from the extracted core |
-| model_gain_match | 0.34 dB | 0.62 dB | 0.66 dB | at most 1 dB | model against extracted core |
-| input 1 dB compression on transistors (make compression, commit 05f367d) | -10.17 dBm | -11.49 dBm | -9.43 dBm | no limit | extracted core |
+| offset_trimmed (20 samples a corner) | up to 3.11 mV | up to 2.56 mV | up to 2.82 mV | at most 8 mV | extracted core |
+| trim_injected (+-20, +-45, +-60 mV) | up to 0.77 mV | up to 0.96 mV | up to 0.83 mV | at most 8 mV | extracted core |
+| ip1db (channel model) | -14.03 dBm | -13.47 dBm | -14.23 dBm | at least -18 dBm | model, parameters from the extracted core |
+| model_gain_match | 0.34 dB | 0.62 dB | 0.65 dB | at most 1 dB | model against extracted core |
+| input 1 dB compression on transistors (make compression, commit 05f367d, Rf 2.2 kohm) | -10.17 dBm | -11.49 dBm | -9.43 dBm | no limit | extracted core |
 | comparator_offset (sigma of 30 samples) | 0.94 mV | | | at most 1.5 mV | schematic |
 | comparator_decision (1 mV) | 5.18 ns | 9.20 ns | 3.64 ns | at most 20 ns | schematic |
 | lo_window | 21.39% | 20.40% | 22.22% | at most 25% | extracted core |
 | lo_overlap | -83.1 ps | -105.9 ps | -64.0 ps | at most 0 ps | extracted core |
-| tia_loop phase margin | 67.9 deg | 62.4 deg | 69.9 deg | at least 45 deg | schematic |
-| cm_loop phase margin | 65.9 deg | 60.7 deg | 62.0 deg | at least 45 deg | schematic |
-| vcm_loop phase margin | 70.5 deg | 85.9 deg | 57.8 deg | at least 45 deg | schematic |
+| tia_loop phase margin | 81.3 deg | 74.3 deg | 80.9 deg | at least 45 deg | schematic |
+| cm_loop phase margin | 72.0 deg | 67.7 deg | 67.2 deg | at least 45 deg | schematic |
+| cm_kick_settle (LO parked and running) | 118.9 ns | 154.3 ns | 101.4 ns | at most 200 ns | schematic |
+| vcm_loop phase margin | 69.9 deg | 84.4 deg | 57.6 deg | at least 45 deg | schematic |
 | bias start-up to 2% | 127 ns | 267 ns | 85 ns | at most 1000 ns | schematic |
-| iq_phase_mismatch (3 samples, 10 ps step) | 0.026 to 0.222 deg | | | at most 2 deg | extracted core |
-| iq_phase (stretch, 20 ps step) | 0.04 deg | 0.02 deg | 0.09 deg | at most 2 deg | extracted core |
-| nf_dsb (stretch, estimate from .noise) | 7.3 dB | 6.5 dB | 8.6 dB | at most 12 dB | schematic, window and Ron from the extracted core |
-| offset_lo_running (stretch, 10 samples) | 3.09 to 21.44 mV | | | no limit | extracted core |
-| conv_gain_868 (gain bench, LO at 868.3 MHz) | 17.29 dB | 17.37 dB | 16.84 dB | at least 16 dB | extracted core |
-| active_power_868 (awake macro, gain bench) | 16.11 mW | | | at most 20 mW, at typical | extracted core |
-| lo_window_868 | 17.68% | 15.47% | 19.40% | at most 25% | extracted core |
-| lo_overlap_868 | -84.3 ps | -109.7 ps | -64.5 ps | at most 0 ps | extracted core |
-| model_gain_match_868 | 0.60 dB | 0.84 dB | 0.83 dB | at most 1 dB | model against extracted core |
-| ip1db_868 (channel model) | -9.40 dBm | -8.01 dBm | -9.91 dBm | at least -18 dBm | model, parameters from the extracted core |
-| iq_phase_868 (stretch) | 0.015 deg | 0.034 deg | 0.031 deg | at most 2 deg | extracted core |
-| nf_dsb_868 (stretch, estimate from .noise) | 7.9 dB | 7.6 dB | 9.0 dB | at most 12 dB | schematic, window and Ron from the extracted core |
+| iq_phase_mismatch (3 samples, 10 ps step) | 0.037 to 0.308 deg | | | at most 2 deg | extracted core |
+| iq_phase (stretch, 20 ps step) | 0.04 deg | 0.003 deg | 0.08 deg | at most 2 deg | extracted core |
+| nf_dsb (stretch, estimate from .noise) | 6.9 dB | 6.2 dB | 8.2 dB | at most 12 dB | schematic, window and Ron from the extracted core |
+| offset_lo_running (stretch, 10 samples) | 4.07 to 32.60 mV | | | no limit | extracted core |
+| conv_gain_868 (gain bench, LO at 868.3 MHz) | 20.55 dB | 20.61 dB | 20.10 dB | at least 16 dB | extracted core |
+| active_power_868 (awake macro, gain bench) | 16.07 mW | | | at most 20 mW, at typical | extracted core |
+| lo_window_868 | 17.68% | 15.48% | 19.40% | at most 25% | extracted core |
+| lo_overlap_868 | -84.3 ps | -109.6 ps | -64.5 ps | at most 0 ps | extracted core |
+| model_gain_match_868 | 0.60 dB | 0.81 dB | 0.83 dB | at most 1 dB | model against extracted core |
+| ip1db_868 (channel model) | -12.65 dBm | -11.25 dBm | -13.19 dBm | at least -18 dBm | model, parameters from the extracted core |
+| iq_phase_868 (stretch) | 0.008 deg | 0.061 deg | 0.014 deg | at most 2 deg | extracted core |
+| nf_dsb_868 (stretch, estimate from .noise) | 7.5 dB | 7.3 dB | 8.6 dB | at most 12 dB | schematic, window and Ron from the extracted core |
 | sequencer_bench, sequencer_reset (Icarus) | 0 failures, 0 unknowns | | | at most 0 | RTL |
 | sequencer_route, setup and hold slack (stock flow, slow and fast) | 0, 8.64 ns, 0.27 ns | | | 0, at least 0 | OpenROAD flow |
 | core_area (reported) | 7053 um2 | | | no limit | layout |
+
+The crossings of passives against transistors are signed off in
+signoff/crossings.toml (SIGNOFF PASS in the same run). The table below
+gives its figures.
+
+| Row | ss_hot_passives_low | ss_cold_passives_low | ff_hot_passives_high | Limit | Source |
+|---|---|---|---|---|---|
+| conv_gain_crossing (gain bench) | 18.13 dB | | | at least 16 dB | extracted core |
+| tia_stability_crossing | 67.1 deg | 64.5 deg | 90.8 deg | at least 45 deg | schematic |
+| cm_stability_crossing | 57.0 deg | 54.3 deg | 80.0 deg | at least 45 deg | schematic |
+
+The gain at ss, 1.71 V, 105 C with low poly read 14.85 dB with Rf at
+2.2 kohm. Rf is now 3.2 kohm, Cf 3.05 pF and the trim DAC's reference 32
+units, so every gain rises by about 3.3 dB and the DAC step stays 2 mV
+(note "Conversion gain short at ss, 105 C and 1.71 V, poly low"). At
+ss_cold_passives_low the gain read 20.19 dB in the clean-clone CI run
+of commit b9caf4c. With the LO at 868.3 MHz the worst crossing reads
+14.95 dB, under 16 dB; it stands in signoff/pending.
 
 The rows ending in _868 run the same benches with the LO at 868.3 MHz,
 the 868 MHz band's reference channel, and one set of LO driver sizes
@@ -105,54 +124,36 @@ serves both bands (note "The 868 MHz band"). The awake macro's power at
 868.3 MHz reads 20.9 mW at fast_hot in the same gain runs, over the
 20 mW that the specification sets at typical, where it reads 16.1 mW;
 no row holds the other corners. The whole wake-up and three mismatch
-draws at 868.3 MHz are in doc/band868.rst. The noise estimate now takes
-the drawn core's window and switch resistance at the run's LO frequency
-in place of an ideal 25% window and 40 ohm, which moved it by 0.1 to
-0.7 dB at 433.92 MHz.
+draws at 868.3 MHz are in doc/band868.rst, made with Rf at 2.2 kohm.
+The noise estimate takes the drawn core's window and switch resistance
+at the run's LO frequency.
 
 The core's phase nets run between vss shields, which doubled its area
 (3203 um2 before) and cut the largest difference between the phases in
-its extracted coupling from 19.7 to 0.46 fF. The extracted core loses
-0.28 dB of tone against the schematic core at typical (18.91 against
-19.19 dB, `signoff sim signoff/mixer_core.toml core_gain --corner
-typical` with and without `--schematic`, layout of commit 369e68b). The
-offset with the LO running is now mismatch of either sign rather than a
-Q term of one sign (note "Output offset with the LO running"). The gain
-bench takes a 20 ps largest step, since 50 ps read 4.9 deg of I/Q phase
-error on the shielded core (note "I/Q phase error set by the gain
-bench's step"). The power-down figure is taken while the current still
-decays (note "Power-down current after pd rises"), and its breakdown by
-device is in note "Power-down current by device".
+its extracted coupling from 19.7 to 0.46 fF. The offset with the LO
+running is mismatch of either sign rather than a Q term of one sign
+(note "Output offset with the LO running"). The gain bench takes a
+20 ps largest step, since 50 ps read 4.9 deg of I/Q phase error on the
+shielded core (note "I/Q phase error set by the gain bench's step").
+The power-down figure is taken while the current still decays (note
+"Power-down current after pd rises"), and its breakdown by device is in
+note "Power-down current by device".
 
-CI took 35.9 minutes, under its 45-minute limit. Its benches took 296
+CI took 107.4 minutes, over its 45-minute limit. Its benches took 940
 minutes, summed from the wall time of each run on the loaded machine
-(function 63.2 with a 22.2-minute longest run, trim_lo 46.8, trim 36.8,
-gain_mismatch 32.1, core_gain 23.8, gain 20.7, hold 16.9, powerdown
-14.5), and the planted faults of the channel took 200 s after the last
-bench. Against the clean-clone run of commit f9eefad (52.5 minutes, 357
-bench minutes), the powerdown bench clocks its gate-level sequencer from
-pulses through the wake-up and takes a 1 ns step limit (note "No
-wake-up at slow_cold with coarse step"), the hold bench drives the LO
-pins with pulses from 0.9 us after pd falls, trim_lo averages 24 LO
-periods from 120 ns after the LO starts, the longest own rows start
-first, and each planted fault of the channel runs with three jobs.
-The tests ran beside the sign-off.
-
-The clean-clone CI run of commit 08dc93b, which adds the 868 MHz band's
-rows, passed in 66.5 minutes with 542 bench-minutes. Its decks of
-function, trim, trim_lo and powerdown are those of commit b0cf674, and
-their runs took 1.6 times as long (function at typical 1959 against
-1192 s, trim_lo sample 1 397 against 298 s, trim 58.4 against 36.8
-bench-minutes), so the machine ran slower for that run; at the speed of
-the run of commit b0cf674 its sign-off would take about 42 minutes
-(66.5 minutes less 5.1 of planted faults, over 1.6, and 3.3 for the
-faults). The 868 MHz rows add the gain bench at 868.3 MHz at three
-corners with a 10 ps step, the model, lo_window and noise benches at
-868.3 MHz, and KLU in the core_gain and lo_window benches takes off
-about 20 CPU-minutes. A second clean-clone CI run of the same commit
-passed in 59.3 minutes with 487 bench-minutes, its function run at
-typical taking 1780 s (1.5 times that of the run of commit b0cf674),
-which scales to about 40 minutes in the same way.
+(gain 179.1 with a 32.6-minute longest run, function 170.3 with 58.6,
+trim_lo 128.7, trim 95.9, gain_mismatch 91.6, model 78.4, hold 47.8),
+and .ci/run used 788 CPU-minutes. The planted faults of the channel took
+417 s after the last bench. The clean-clone run of commit b0cf674 took
+35.9 minutes with 296 bench-minutes (function 63.2, trim_lo 46.8, trim
+36.8), and the runs of commit 08dc93b took 59.3 and 66.5 minutes. The
+machine ran slower for this run. The change of circuit costs little
+time: gain runs of the old and the new circuit at ss_hot_passives_low,
+both bands, run side by side on copies, took 24.3 and 26.1 minutes. The crossings add one gain run (about 25 minutes on
+this machine) and the TIA's two loop benches at three corners, one job
+beside the channel's sign-off. The gain and gain_mismatch benches take
+a 60-minute time-out, since the 868.3 MHz gain runs took 30 minutes or
+more each. The tests ran beside the sign-off.
 
 Where a row reads "up to", the report gives the worst case and the range.
 The crossings of the specification's ranges are kept in doc/crossings.rst
