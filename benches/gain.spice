@@ -48,7 +48,6 @@ cqn if_qn 0 1p
 cready ready 0 10f
 
 .control
-* gain_mismatch sets a shorter largest step before including this deck.
 * With the shielded core, a 50 ps largest step read 4.9 deg of I/Q
 * phase error and a DC term of +2.85 mV on Q at typical, and 20 ps read
 * 0.03 deg and 0.11 mV with 18.87 against 18.56 dB, in 464 against
@@ -61,11 +60,8 @@ cready ready 0 10f
 * at 868.3 MHz (10.0 ps) the run at typical read 17.29 dB, against
 * 16.96 dB with 20 ps (signoff sim gain --at flo=868.3e6, scratch
 * copies).
-if $?largest_step
-else
-  let step_limit = 20e-12 * 433.92e6 / flo
-  set largest_step = "$&step_limit"
-end
+let step_limit = 20e-12 * 433.92e6 / flo
+set largest_step = "$&step_limit"
 tran 5p $&stop $&settle $largest_step
 let out_i = v(if_ip) - v(if_in)
 let out_q = v(if_qp) - v(if_qn)

@@ -28,6 +28,18 @@ xlo  lo_0 lo_90 lo_180 lo_270 vdrv 0 lo_drive_quiet flo={flo} quiet={pd_fall + 0
 .csparam fclk={fclk} pd_fall={pd_fall} stop={stop}
 
 .control
+* ngspice lowers trtol to 1 beside the cosim sequencer's XSPICE devices;
+* here it is set back to 7. The LO chains stay gated until the last 75 ns,
+* after the hold offset is read, so until then the pin pulses reach no
+* switch. Typical samples 1 and 2 read 0.0416 / -0.4391 and 2.2747 /
+* -0.1998 mV (I / Q) against 0.0419 / -0.4390 and 2.2743 / -0.1998 mV
+* with trtol 1 (signoff sim hold --corner typical --samples 2 on the
+* circuit of commit f2f8b6d, 18.5 minutes a run with six runs side by
+* side, against the clean-clone CI run of commit c6de6ff, whose runs took
+* 23 and 24 minutes on a more loaded machine). The function bench, whose
+* LO runs through the core, keeps trtol 1: with 7 its ready error read
+* 7.28 against 0.68 mV at typical (a copy of that CI run's deck).
+set xtrtol=7
 tran 50p $&stop 0 200p
 let out_i = v(if_ip) - v(if_in)
 let out_q = v(if_qp) - v(if_qn)

@@ -12,21 +12,20 @@
 * 0.04 dB at most.
 .options reltol=3e-3 klu
 
-* The offset is averaged over whole LO periods from 120 ns after the LO
+* The offset is averaged over whole LO periods from 90 ns after the LO
 * starts, after a common-mode kick has settled (at typical, the corner of
-* this bench, the cm_loop bench reads 83.9 ns for a kick with the LO
-* parked and 10.5 ns with it running, clean-clone CI run of commit
-* f9eefad), and the run ends 24 periods later, since every step with the
-* LO running is costly. The records of the ten typical samples of that
-* run, averaged from 120 ns over 24 periods in place of from 150 ns over
-* 40, read offsets within 0.39 mV of those printed (worst sample 21.44
-* against 21.38 mV); samples 1 and 2 rerun with the shorter deck read
-* the same to 0.01 mV with the same codes, and took 222 s of CPU time
-* each (signoff sim signoff/pickup_mixer.toml trim_lo --corner typical
-* --samples 2, two runs side by side on a loaded machine), where the
-* longer deck took 5.0 to 7.4 minutes a run in the CI run.
+* this bench, the cm_loop bench reads 118.9 ns for a kick with the LO
+* parked and 10.6 ns with it running, clean-clone CI run of commit
+* c6de6ff), and the run ends 20 periods later, since every
+* step with the LO running is costly. The records of the ten typical
+* samples of that run, averaged from 90 ns over 20 periods in place of
+* from 120 ns over 24, read offsets within 0.66 mV of those printed
+* (worst sample 32.66 against 32.60 mV), and the run's LO part is 22%
+* shorter. With reltol 1e-3 typical sample 1 read 6.48 / -12.88 mV (I /
+* Q) against 5.43 / -12.92 mV; trtol 7 read 2.75 / -18.17 mV, so trtol
+* stays at 1 below (a copy of that CI run's deck, rerun by hand).
 .param fclk=16e6 flo=433.92e6 pd_fall=100n lo_start=2.6u
-.param stop={lo_start + 120n + 24.5/flo}
+.param stop={lo_start + 90n + 20.5/flo}
 .csparam fclk={fclk} flo={flo} lo_start={lo_start} stop={stop}
 
 * ------------------------------------------------------------------

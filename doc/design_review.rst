@@ -181,8 +181,8 @@ and the measurements. Each row names the run that covers it.
      - trim_inject draws a known offset of about +-20, +-45 and +-60 mV
        through a 20 kohm kit resistor into one input of each TIA (I and
        Q of opposite sign) and prints the code, the residual and the LSB
-       of the run. The DAC units are now one device each, so each draws
-       its own mismatch.
+       of the run. Each DAC bit's units are one instance with mult,
+       whose mismatch the kit scales by 1/sqrt(mult) (row G5).
      - Row trim_injected, at most 8 mV at every corner and every
        injected offset: 0.93, 1.03 and 0.39 mV at worst (typical,
        slow_cold, fast_hot; signoff sim trim_inject, circuit of commit
@@ -217,8 +217,8 @@ and the measurements. Each row names the run that covers it.
      - iq_phase read 0 deg by symmetry with no mismatch, and the 0.002
        to 0.26 deg it printed was reltol noise.
      - medium
-     - gain_mismatch runs the gain deck at reltol 1e-3 over three fixed
-       mismatch draws at typical.
+     - gain_mismatch runs the gain deck over three fixed mismatch draws
+       at typical.
      - Row iq_phase_mismatch, at most 2 deg: 0.024, 0.221 and 0.111 deg,
        against 0.012 deg with no mismatch (signoff sim gain_mismatch
        --samples 3, circuit of commit 2069125, schematic core). With the
@@ -346,8 +346,9 @@ and the measurements. Each row names the run that covers it.
        the clean-clone CI run of commit b0cf674 passed in 35.9 minutes.
 
 The lesser remarks of the same reading were handled as follows. The
-trim DAC's current sources are one device a unit, so each unit draws its
-own mismatch (they were copies made with m, which share one draw). The
+trim DAC's current sources were copies made with m, which share one
+unscaled draw; each bit is now one instance with mult, whose draw the
+kit scales by 1/sqrt(mult) (row G5). The
 ideal comparator of the Icarus benches looks at its input 1 ns after
 its clock edge instead of in the step where the flops move. An Icarus
 case lets pd fall while the clock is high. tia_wake is read at the sign
@@ -436,9 +437,10 @@ that covers it.
        of lo_chain.
      - medium
      - lo_chain's NAND devices are 2 um and its first inverter 4/2,
-       which halves the chain's skew for 0.03 mA. gain_mismatch takes a
+       which halves the chain's skew for 0.03 mA. gain_mismatch took a
        10 ps largest step, within 0.01 deg and 0.02 dB of 5 ps on the
-       same draw (note "I/Q phase error set by the gain bench's step").
+       same draw (note "I/Q phase error set by the gain bench's step");
+       it now runs the gain bench's deck (row G5).
      - lo_window prints iq_skew_ps, with tests of both signs and both
        orders. iq_phase_mismatch read 0.172, 0.065 and 0.026 deg with
        the 50 ps step (signoff sim gain_mismatch --samples 3, commit
@@ -648,3 +650,41 @@ core. Its findings and their fixes are listed below.
        the three plots, each naming its generator and that run;
        tests/meas/tables.test (14 cases). make plots was not run on a
        clean clone.
+   * - G5
+     - CI did not finish within its 120-minute limit on the project's CI
+       machine, and the clean-clone run of commit c6de6ff took 107.4
+       minutes here with 940 bench-minutes. The machine ran the decks
+       about 2.8 times slower than when their comments were written
+       (typical sample 1 of the trim deck took 104 s of CPU time, where
+       the deck's comments give 34 s or less), and the 868.3 MHz rows and the crossings
+       had been added since. ngspice spends most of each iteration
+       evaluating devices, and nearly a quarter of the macro's MOSFETs
+       were the trim DACs' unit sources.
+     - high
+     - The units of a DAC bit always switch together, so each bit, and
+       the reference diode, is one instance with mult. The kit scales
+       an instance's mismatch draw by 1/sqrt(mult), the spread of the
+       sum of that many unit draws, so each bit current keeps its
+       statistics, and each macro run evaluates 176 fewer devices.
+       gain_mismatch runs the gain bench's deck in place of reltol 1e-3
+       and a 10 ps step. hold sets trtol back to 7, which ngspice lowers
+       to 1 beside the cosim sequencer. trim_lo averages 20 LO periods
+       from 90 ns after the LO starts in place of 24 from 120 ns. The
+       function, trim and trim_lo benches keep trtol 1, and no bench
+       takes ngspice's device bypass.
+     - The first 42 ns of the gain deck at typical took 75.8 against
+       98.7 s of CPU time with the same 3169 time points; trim typical
+       samples 1 and 2 took 1.8 against 2.2 minutes, and trim_inject at
+       typical kept its residuals (at most 0.77 mV) and its step check
+       (1.38 LSB at +-60 mV). gain_mismatch typical samples 1 and 2
+       read 0.032 and 0.233 deg against 0.037 and 0.243 deg, and hold's
+       two samples the same offsets to 0.0004 mV (signoff sim on the
+       circuit of commit f2f8b6d, against its clean-clone CI run of
+       commit c6de6ff). The trim_lo records of that CI run, averaged
+       over the new window, moved by 0.66 mV at most. Kept out, each
+       from a copy of that CI run's deck at typical: trtol 7 in the
+       function bench read a ready error of 7.28 mV against 0.68 mV, and
+       2.14 deg of I/Q phase error against 0.26; in trim_lo it read
+       sample 1 as 2.75 / -18.17 mV (I / Q) against 5.43 / -12.92 mV,
+       where reltol 1e-3 read 6.48 / -12.88 mV; bypass moved the gain
+       bench's DC term to -347 mV. Bench minutes printed by CI.

@@ -5,8 +5,8 @@ source [file join [file dirname [info script]] trim.tcl]
 
 namespace eval trim_lo {
     # time from the LO's start to the averaging window; the bench runs
-    # 24 LO periods past it
-    variable settle 120e-9
+    # 20 LO periods past it
+    variable settle 90e-9
 }
 
 # The LO starts after ready, and the offset is averaged over whole LO

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {trim_dac   signed 5-bit current DAC, half LSB added after the search} 0 -600 0 0 0.4 0.4 {}
+T {the units of a bit always switch together, so each bit is one instance with mult: the kit scales its mismatch by 1/sqrt(mult), the spread of the sum of that many unit draws} 0 -560 0 0 0.2 0.2 {}
 C {devices/opin.sym} 0 -500 0 0 {name=p1 lab=outp}
 C {devices/opin.sym} 0 -460 0 0 {name=p2 lab=outn}
 C {devices/ipin.sym} 0 -420 0 0 {name=p3 lab=s}
@@ -18,12 +19,12 @@ C {devices/ipin.sym} 0 -180 0 0 {name=p9 lab=en}
 C {devices/ipin.sym} 0 -140 0 0 {name=p10 lab=ibias}
 C {devices/iopin.sym} 0 -100 0 0 {name=p11 lab=vdd}
 C {devices/iopin.sym} 0 -60 0 0 {name=p12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MB[31:0] W=0.6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MB W=0.6 L=4 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 220 130 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l3 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 220 100 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {diode for the 10 uA reference, 32 units of 0.3125 uA for a 2 mV step through Rf} 260 90 0 0 0.2 0.2 {}
+T {diode for the 10 uA reference, 32 units (mult) of 0.3125 uA for a 2 mV step through Rf} 260 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=MPD W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 70 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 520 130 0 0 {name=l2 sig_type=std_logic lab=vss}
@@ -60,12 +61,12 @@ C {devices/lab_pin.sym} 2320 -620 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2280 -650 0 0 {name=l7 sig_type=std_logic lab=half}
 C {devices/lab_pin.sym} 2320 -650 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {local complement of half} 2360 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MS0[1:0] W=0.6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MS0 W=0.6 L=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 70 0 0 {name=l5 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 1120 130 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l7 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1120 100 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {bit 0 source, 2 units, L 4 for matching and output resistance} 1160 90 0 0 0.2 0.2 {}
+T {bit 0 source, 2 units (mult), L 4 for matching and output resistance} 1160 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -100 0 0 {name=MON0 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -130 0 0 {name=l5 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1120 -70 0 0 {name=l6 sig_type=std_logic lab=d0}
@@ -78,12 +79,12 @@ C {devices/lab_pin.sym} 1120 -270 0 0 {name=l6 sig_type=std_logic lab=d0}
 C {devices/lab_pin.sym} 1080 -300 0 0 {name=l7 sig_type=std_logic lab=m0_b}
 C {devices/lab_pin.sym} 1120 -300 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {dumps bit 0 to vdd, the source never turns off} 1160 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=MS1[3:0] W=0.6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=MS1 W=0.6 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 70 0 0 {name=l5 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1420 130 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 100 0 0 {name=l7 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1420 100 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {bit 1 source, 4 units, L 4 for matching and output resistance} 1460 90 0 0 0.2 0.2 {}
+T {bit 1 source, 4 units (mult), L 4 for matching and output resistance} 1460 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -100 0 0 {name=MON1 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -130 0 0 {name=l5 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1420 -70 0 0 {name=l6 sig_type=std_logic lab=d1}
@@ -96,12 +97,12 @@ C {devices/lab_pin.sym} 1420 -270 0 0 {name=l6 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1380 -300 0 0 {name=l7 sig_type=std_logic lab=m1_b}
 C {devices/lab_pin.sym} 1420 -300 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {dumps bit 1 to vdd, the source never turns off} 1460 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=MS2[7:0] W=0.6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 100 0 0 {name=MS2 W=0.6 L=4 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1720 70 0 0 {name=l5 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1720 130 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1680 100 0 0 {name=l7 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 1720 100 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {bit 2 source, 8 units, L 4 for matching and output resistance} 1760 90 0 0 0.2 0.2 {}
+T {bit 2 source, 8 units (mult), L 4 for matching and output resistance} 1760 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 -100 0 0 {name=MON2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1720 -130 0 0 {name=l5 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1720 -70 0 0 {name=l6 sig_type=std_logic lab=d2}
@@ -114,12 +115,12 @@ C {devices/lab_pin.sym} 1720 -270 0 0 {name=l6 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1680 -300 0 0 {name=l7 sig_type=std_logic lab=m2_b}
 C {devices/lab_pin.sym} 1720 -300 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {dumps bit 2 to vdd, the source never turns off} 1760 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MS3[15:0] W=0.6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=MS3 W=0.6 L=4 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 70 0 0 {name=l5 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 2020 130 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1980 100 0 0 {name=l7 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 2020 100 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {bit 3 source, 16 units, L 4 for matching and output resistance} 2060 90 0 0 0.2 0.2 {}
+T {bit 3 source, 16 units (mult), L 4 for matching and output resistance} 2060 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -100 0 0 {name=MON3 W=0.5 L=0.15 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -130 0 0 {name=l5 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 2020 -70 0 0 {name=l6 sig_type=std_logic lab=d3}
@@ -132,12 +133,12 @@ C {devices/lab_pin.sym} 2020 -270 0 0 {name=l6 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 1980 -300 0 0 {name=l7 sig_type=std_logic lab=m3_b}
 C {devices/lab_pin.sym} 2020 -300 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {dumps bit 3 to vdd, the source never turns off} 2060 -310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 100 0 0 {name=MS4[31:0] W=0.6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 100 0 0 {name=MS4 W=0.6 L=4 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2320 70 0 0 {name=l5 sig_type=std_logic lab=d4}
 C {devices/lab_pin.sym} 2320 130 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2280 100 0 0 {name=l7 sig_type=std_logic lab=ibias}
 C {devices/lab_pin.sym} 2320 100 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {bit 4 source, 32 units, L 4 for matching and output resistance} 2360 90 0 0 0.2 0.2 {}
+T {bit 4 source, 32 units (mult), L 4 for matching and output resistance} 2360 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 -100 0 0 {name=MON4 W=0.5 L=0.15 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2320 -130 0 0 {name=l5 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 2320 -70 0 0 {name=l6 sig_type=std_logic lab=d4}

@@ -45,7 +45,8 @@ step set). The gain bench and the model bench's transistor gain run
 now take a largest step of the same share of the LO period at any LO
 frequency: 20 ps at 433.92 MHz and 10.0 ps at 868.3 MHz. With 20 ps the
 model bench read a gain error of 0.93 dB at typical, with 10 ps 0.60 dB.
-The gain_mismatch bench keeps its 10 ps at both bands, as its row asks.
+The gain_mismatch bench runs the gain bench's deck, so it takes the same
+steps.
 
 3 Passive parts at 868.3 MHz
 ============================

@@ -99,7 +99,8 @@ reads as follows.
      - 609 s
 
 The 10 ps step stays within 0.01 deg and 0.02 dB of 5 ps, while 20 ps
-loses 0.13 dB of gain, so gain_mismatch takes 10 ps.
+loses 0.13 dB of gain, so gain_mismatch took 10 ps. It now runs the gain
+bench's own deck (design review row G5).
 
 4 The gain bench on the shielded core
 =====================================
