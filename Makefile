@@ -175,12 +175,14 @@ plots: all layout
 	@mkdir -p $(PLOTS)
 	$(call plots_run,model,model --corner typical -j 1)
 	$(call plots_run,gain,gain --corner typical --samples 0 --at fif=$(PLOTS_IF) -j $(PLOTS_JOBS),missed_rows)
+	$(call plots_run,gain868,gain --corner typical --samples 0 --at fif=$(PLOTS_IF) --at flo=$(BAND868) -j $(PLOTS_JOBS),missed_rows)
 	$(call plots_run,trim,trim --corner typical --samples 2 -j $(PLOTS_JOBS))
 	@$(MAKE) --no-print-directory plots-draw
 
-# The tables and plots from the runs above. The model and gain runs hold
-# both bands, since the rows of the 868 MHz band add the LO at 868.3 MHz
-# to each case (to each IF that --at gives, in the gain run).
+# The tables and plots from the runs above. The model run holds both
+# bands, since the rows of the 868 MHz band add the LO at 868.3 MHz to
+# each case; the gain bench serves no row at 868.3 MHz, so that band has
+# a gain run of its own.
 plots-draw:
 	tclsh scripts/tables.tcl figures-at $(PLOTS)/model.log "model typical" flo=none \
 	    ron_ohm window_pct rf_ohm cf_pf tia_gain tia_pole_mhz out_sat_v out_knee >$(PLOTS)/model.txt
@@ -188,7 +190,7 @@ plots-draw:
 	    conv_gain_db gain_i_db gain_q_db >$(PLOTS)/gain.txt
 	tclsh scripts/tables.tcl figures-at $(PLOTS)/model.log "model typical" flo=$(BAND868_PRINTED) \
 	    ron_ohm window_pct rf_ohm cf_pf tia_gain tia_pole_mhz out_sat_v out_knee >$(PLOTS)/model868.txt
-	tclsh scripts/tables.tcl figures-at $(PLOTS)/gain.log "gain typical" flo=$(BAND868_PRINTED) \
+	tclsh scripts/tables.tcl figures-at $(PLOTS)/gain868.log "gain typical" flo=$(BAND868_PRINTED) \
 	    conv_gain_db gain_i_db gain_q_db >$(PLOTS)/gain868.txt
 	tclsh scripts/tables.tcl record doc/compression.rst "1 Gain against input level" \
 	    aoc_mv power_dbm typical >$(PLOTS)/compression.txt

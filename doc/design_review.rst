@@ -670,8 +670,13 @@ core. Its findings and their fixes are listed below.
        and a 10 ps step. hold sets trtol back to 7, which ngspice lowers
        to 1 beside the cosim sequencer. trim_lo averages 20 LO periods
        from 90 ns after the LO starts in place of 24 from 120 ns. The
-       function, trim and trim_lo benches keep trtol 1, and no bench
-       takes ngspice's device bypass.
+       rows conv_gain_868, iq_phase_868 and active_power_868 read the
+       model bench's transistor run of the whole macro at 868.3 MHz
+       (half an IF period after 100 ns of settling), which the model
+       bench makes at each corner anyway, in place of a gain bench run
+       at 868.3 MHz that took about twice as long as the whole model
+       bench. The function, trim and trim_lo benches keep trtol 1, and
+       no bench takes ngspice's device bypass.
      - The first 42 ns of the gain deck at typical took 75.8 against
        98.7 s of CPU time with the same 3169 time points; trim typical
        samples 1 and 2 took 1.8 against 2.2 minutes, and trim_inject at
@@ -687,4 +692,7 @@ core. Its findings and their fixes are listed below.
        2.14 deg of I/Q phase error against 0.26; in trim_lo it read
        sample 1 as 2.75 / -18.17 mV (I / Q) against 5.43 / -12.92 mV,
        where reltol 1e-3 read 6.48 / -12.88 mV; bypass moved the gain
-       bench's DC term to -347 mV. Bench minutes printed by CI.
+       bench's DC term to -347 mV. In that CI run the model bench's
+       transistor run read the worse of I and Q at 868.3 MHz within
+       0.03 dB of the gain bench (20.55, 20.61 and 20.13 against 20.55,
+       20.61 and 20.10 dB). Bench minutes printed by CI.

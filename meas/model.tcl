@@ -373,6 +373,7 @@ proc model::bench {folder header netlist} {
 
     model::run_deck model_gain $folder [concat $marks [list @SETTLE@ $settle @SPAN@ $span @STEP@ $largest]]
     set transistors [gain::measure [file join $folder model_gain.txt] [file join $folder model_gain_stimulus.txt]]
+    set supply [gain::run_figures [file join $folder model_gain_stimulus.txt]]
 
     set parameters [dict create \
         flo_hz      $lo_frequency \
@@ -399,6 +400,9 @@ proc model::bench {folder header netlist} {
         out_knee           [dict get $tia out_knee] \
         gain_i_db          [dict get $transistors gain_i_db] \
         gain_q_db          [dict get $transistors gain_q_db] \
+        conv_gain_db       [dict get $transistors conv_gain_db] \
+        iq_phase_error_deg [dict get $transistors iq_phase_error_deg] \
+        active_mw          [dict get $supply active_mw] \
         model_gain_db      [dict get $model model_gain_db] \
         gain_error_db      [model::gain_error [dict get $model model_gain_db] \
                                [dict get $transistors gain_i_db] [dict get $transistors gain_q_db]] \
