@@ -21,9 +21,7 @@
 * samples of that run, averaged from 90 ns over 20 periods in place of
 * from 120 ns over 24, read offsets within 0.66 mV of those printed
 * (worst sample 32.66 against 32.60 mV), and the run's LO part is 22%
-* shorter. With reltol 1e-3 typical sample 1 read 6.48 / -12.88 mV (I /
-* Q) against 5.43 / -12.92 mV; trtol 7 read 2.75 / -18.17 mV, so trtol
-* stays at 1 below (a copy of that CI run's deck, rerun by hand).
+* shorter.
 .param fclk=16e6 flo=433.92e6 pd_fall=100n lo_start=2.6u
 .param stop={lo_start + 90n + 20.5/flo}
 .csparam fclk={fclk} flo={flo} lo_start={lo_start} stop={stop}
@@ -61,8 +59,10 @@ cready ready 0 10f
 
 .control
 * trtol stays at 1, where ngspice puts it beside XSPICE devices. Set back
-* to 7, it halved the CPU time but moved the offset of typical sample 1
-* from 33.1 to 42.1 mV.
+* to 7, it halved the CPU time but moved typical sample 1 from 5.43 /
+* -12.92 to 2.75 / -18.17 mV (I / Q), where reltol 1e-3 read 6.48 /
+* -12.88 mV (a copy of the deck of the clean-clone CI run of commit
+* c6de6ff, rerun by hand).
 *
 * The 1 ns step limit came from the trim bench, which now takes 2 ns. It
 * is kept here, where the offset follows the step control, and it only

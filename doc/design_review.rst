@@ -653,46 +653,18 @@ core. Its findings and their fixes are listed below.
    * - G5
      - CI did not finish within its 120-minute limit on the project's CI
        machine, and the clean-clone run of commit c6de6ff took 107.4
-       minutes here with 940 bench-minutes. The machine ran the decks
-       about 2.8 times slower than when their comments were written
-       (typical sample 1 of the trim deck took 104 s of CPU time, where
-       the deck's comments give 34 s or less), and the 868.3 MHz rows and the crossings
-       had been added since. ngspice spends most of each iteration
-       evaluating devices, and nearly a quarter of the macro's MOSFETs
-       were the trim DACs' unit sources.
+       minutes here with 940 bench-minutes: the decks ran about 2.8
+       times slower than when their comments were written, and the
+       868.3 MHz rows and the crossings had been added since.
      - high
-     - The units of a DAC bit always switch together, so each bit, and
-       the reference diode, is one instance with mult. The kit scales
-       an instance's mismatch draw by 1/sqrt(mult), the spread of the
-       sum of that many unit draws, so each bit current keeps its
-       statistics, and each macro run evaluates 176 fewer devices.
-       gain_mismatch runs the gain bench's deck in place of reltol 1e-3
-       and a 10 ps step. hold sets trtol back to 7, which ngspice lowers
-       to 1 beside the cosim sequencer. trim_lo averages 20 LO periods
-       from 90 ns after the LO starts in place of 24 from 120 ns. The
-       rows conv_gain_868, iq_phase_868 and active_power_868 read the
-       model bench's transistor run of the whole macro at 868.3 MHz
-       (half an IF period after 100 ns of settling), which the model
-       bench makes at each corner anyway, in place of a gain bench run
-       at 868.3 MHz that took about twice as long as the whole model
-       bench. The function, trim and trim_lo benches keep trtol 1, and
-       no bench takes ngspice's device bypass.
-     - The first 42 ns of the gain deck at typical took 75.8 against
-       98.7 s of CPU time with the same 3169 time points; trim typical
-       samples 1 and 2 took 1.8 against 2.2 minutes, and trim_inject at
-       typical kept its residuals (at most 0.77 mV) and its step check
-       (1.38 LSB at +-60 mV). gain_mismatch typical samples 1 and 2
-       read 0.032 and 0.233 deg against 0.037 and 0.243 deg, and hold's
-       two samples the same offsets to 0.0004 mV (signoff sim on the
-       circuit of commit f2f8b6d, against its clean-clone CI run of
-       commit c6de6ff). The trim_lo records of that CI run, averaged
-       over the new window, moved by 0.66 mV at most. Kept out, each
-       from a copy of that CI run's deck at typical: trtol 7 in the
-       function bench read a ready error of 7.28 mV against 0.68 mV, and
-       2.14 deg of I/Q phase error against 0.26; in trim_lo it read
-       sample 1 as 2.75 / -18.17 mV (I / Q) against 5.43 / -12.92 mV,
-       where reltol 1e-3 read 6.48 / -12.88 mV; bypass moved the gain
-       bench's DC term to -347 mV. In that CI run the model bench's
-       transistor run read the worse of I and Q at 868.3 MHz within
-       0.03 dB of the gain bench (20.55, 20.61 and 20.13 against 20.55,
-       20.61 and 20.10 dB). Bench minutes printed by CI.
+     - Each trim DAC bit, and its reference diode, is one instance with
+       mult, whose mismatch the kit scales by 1/sqrt(mult), so each bit
+       current keeps its spread and a macro run evaluates 176 fewer
+       devices. gain_mismatch runs the gain bench's deck, hold sets
+       trtol back to 7, and trim_lo averages 20 LO periods from 90 ns.
+       The 868.3 MHz gain, I/Q phase and power rows read the model
+       bench's transistor run of the whole macro in place of a gain
+       run at 868.3 MHz. What was tried and left out (device bypass,
+       trapezoidal steps, trtol 7 in function, trim and trim_lo) is in
+       note "CI past its 120-minute limit".
+     - Bench minutes printed by CI; the cases of that note.

@@ -84,17 +84,17 @@ crossings SIGNOFF PASS.
 | cm_kick_settle (LO parked and running) | 118.9 ns | 154.3 ns | 101.4 ns | at most 200 ns | schematic |
 | vcm_loop phase margin | 69.9 deg | 84.4 deg | 57.6 deg | at least 45 deg | schematic |
 | bias start-up to 2% | 127 ns | 267 ns | 85 ns | at most 1000 ns | schematic |
-| iq_phase_mismatch (3 samples, 10 ps step) | 0.037 to 0.308 deg | | | at most 2 deg | extracted core |
+| iq_phase_mismatch (3 samples, gain bench deck) | 0.037 to 0.308 deg | | | at most 2 deg | extracted core |
 | iq_phase (stretch, 20 ps step) | 0.04 deg | 0.003 deg | 0.08 deg | at most 2 deg | extracted core |
 | nf_dsb (stretch, estimate from .noise) | 6.9 dB | 6.2 dB | 8.2 dB | at most 12 dB | schematic, window and Ron from the extracted core |
 | offset_lo_running (stretch, 10 samples) | 4.07 to 32.60 mV | | | no limit | extracted core |
-| conv_gain_868 (gain bench, LO at 868.3 MHz) | 20.55 dB | 20.61 dB | 20.10 dB | at least 16 dB | extracted core |
-| active_power_868 (awake macro, gain bench) | 16.07 mW | | | at most 20 mW, at typical | extracted core |
+| conv_gain_868 (model bench's transistor run, LO at 868.3 MHz) | 20.55 dB | 20.61 dB | 20.10 dB | at least 16 dB | extracted core |
+| active_power_868 (awake macro, model bench's transistor run) | 16.07 mW | | | at most 20 mW, at typical | extracted core |
 | lo_window_868 | 17.68% | 15.48% | 19.40% | at most 25% | extracted core |
 | lo_overlap_868 | -84.3 ps | -109.6 ps | -64.5 ps | at most 0 ps | extracted core |
 | model_gain_match_868 | 0.60 dB | 0.81 dB | 0.83 dB | at most 1 dB | model against extracted core |
 | ip1db_868 (channel model) | -12.65 dBm | -11.25 dBm | -13.19 dBm | at least -18 dBm | model, parameters from the extracted core |
-| iq_phase_868 (stretch) | 0.008 deg | 0.061 deg | 0.014 deg | at most 2 deg | extracted core |
+| iq_phase_868 (stretch, model bench's transistor run) | 0.008 deg | 0.061 deg | 0.014 deg | at most 2 deg | extracted core |
 | nf_dsb_868 (stretch, estimate from .noise) | 7.5 dB | 7.3 dB | 8.6 dB | at most 12 dB | schematic, window and Ron from the extracted core |
 | sequencer_bench, sequencer_reset (Icarus) | 0 failures, 0 unknowns | | | at most 0 | RTL |
 | sequencer_route, setup and hold slack (stock flow, slow and fast) | 0, 8.64 ns, 0.27 ns | | | 0, at least 0 | OpenROAD flow |
