@@ -179,12 +179,17 @@ the 433.92 MHz rows with the LO at 868.3 MHz and RF at LO+2 MHz. The LO
 chains and the skewed final drivers keep their gaps between adjacent
 windows in time, so the windows shrink to 15.5 to 19.4% of the shorter
 period with no overlap, and one set of driver sizes serves both bands
-(note "The 868 MHz band"). The gain falls by 1.2 to 2.0 dB against
-433.92 MHz, and the power of the awake macro rises with the LO path's
-switching, to 16.07 mW at typical (row active_power_868); the same
-gain runs read 20.89 mW at fast_hot, over the 20 mW that the
-specification sets at typical (clean-clone CI run of commit c6de6ff,
-figures not held by a row). The coupling capacitor, the TIA
+(note "The 868 MHz band"). The gain, I/Q phase and power at 868.3 MHz
+come from the model bench's transistor run of the whole macro, over
+half an IF period after 100 ns of settling; its gains agree with the
+gain bench's full period within 0.03 dB (clean-clone CI run of commit
+c6de6ff), and its shorter window reads 0.14 to 0.47 deg of I/Q phase
+error where the gain bench read 0.008 to 0.061 deg. The gain falls by
+1.1 to 2.0 dB against 433.92 MHz, and the power of the awake macro
+rises with the LO path's switching, to 16.07 mW at typical (row
+active_power_868); the same runs read 20.89 mW at fast_hot, over the
+20 mW that the specification sets at typical (clean-clone CI run of
+commit 16538b7, figures not held by a row). The coupling capacitor, the TIA
 input capacitors and the rf bias keep their values: their reactances at
 868.3 MHz are in the same note. The LO benches take a largest step of
 the same share of the LO period at both bands, 10 ps at 868.3 MHz.

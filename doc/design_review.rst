@@ -667,4 +667,12 @@ core. Its findings and their fixes are listed below.
        run at 868.3 MHz. What was tried and left out (device bypass,
        trapezoidal steps, trtol 7 in function, trim and trim_lo) is in
        note "CI past its 120-minute limit".
-     - Bench minutes printed by CI; the cases of that note.
+     - Bench minutes printed by CI; the cases of that note. The
+       clean-clone CI run of commit 16538b7 took 95.5 minutes with 746
+       bench-minutes and 696 CPU-minutes, on a machine that ran the
+       ngspice test awake_smoke in 121.3 s against 76.1 s in the run of
+       commit c6de6ff, and it
+       stopped the function runs at slow_cold and fast_hot at the
+       bench's 60-minute time-out, which is now 120 minutes; every other
+       row was met there. A whole CI run of the commit with the longer
+       time-out was not made.

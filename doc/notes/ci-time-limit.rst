@@ -108,3 +108,12 @@ draw by 1/sqrt(mult), so a bit made as one instance with mult keeps the
 spread of its current, and a macro run evaluates 176 fewer devices. The
 function, trim and trim_lo benches keep trtol 1, and no bench takes the
 device bypass.
+
+The clean-clone CI run of commit 16538b7, with these changes, took 95.5
+minutes with 746 bench-minutes and 696 CPU-minutes, on a machine that
+ran the ngspice test awake_smoke in 121.3 s against 76.1 s in the run of
+commit c6de6ff. Its function runs at slow_cold and
+fast_hot were stopped at the bench's time-out of 60 minutes, and the
+one at typical took 60 minutes; the function bench now takes 120
+minutes. Every other row was met in that run, and the planted faults
+were caught. CI still takes more than its 45-minute aim on this machine.

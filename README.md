@@ -49,11 +49,17 @@ term and the phase symmetry of its extracted coupling. Each figure names
 the run that made it.
 
 The figures below come from the whole `.ci/run` on a clean clone of commit
-c6de6ff with an empty HOME (2026-12-26, 107.4 minutes on 8 cores, see
+16538b7 with an empty HOME (2026-12-26, 95.5 minutes on 8 cores, see
 below), read from its report and post logs, unless a row names another
-run. mixer_core ended SIGNOFF PASS with both planted faults caught,
-pickup_mixer SIGNOFF PASS with all three planted faults caught, and
-crossings SIGNOFF PASS.
+run. mixer_core and crossings ended SIGNOFF PASS, mixer_core with both
+planted faults caught. pickup_mixer ended SIGNOFF FAIL: its function
+runs at slow_cold and fast_hot were stopped at the bench's time-out of
+60 minutes, and every other row was met. Commit 74eca01 gives the
+function bench 120 minutes. `signoff sim signoff/pickup_mixer.toml
+function --corner slow_cold,fast_hot` on that commit had run 48 minutes
+without an end when this was written, so the function rows have no
+figure at those corners, and a whole `.ci/run` of commit 74eca01 was not
+made.
 
 | Row | typical | slow_cold | fast_hot | Limit | Source |
 |---|---|---|---|---|---|
@@ -62,15 +68,15 @@ crossings SIGNOFF PASS.
 | core_phase_coupling (largest difference between phases) | 0.46 fF | | | at most 0.5 fF | extracted core |
 | gain_dc_term (gain bench, no mismatch, code zero) | 0.17 mV | 0.09 mV | 0.12 mV | at most 3 mV | extracted core |
 | core_dc_term (core_gain bench) | 0.16 mV | 0.20 mV | 0.24 mV | at most 3 mV | extracted core |
-| function (woken, trimmed, receiving) | 22.19 dB | 22.75 dB | 21.26 dB | at least 16 dB | extracted core |
+| function (woken, trimmed, receiving) | 22.17 dB | no figure (see above) | no figure (see above) | at least 16 dB | extracted core |
 | active_power | 12.20 mW | | | at most 20 mW, at typical | extracted core |
-| function_ready_settled (mean of 4 LO periods) | 0.68 mV | 0.65 mV | 0.20 mV | at most 10 mV | extracted core |
-| LO ripple at the outputs (reported, rms) | 17.7 mV | 11.0 mV | 22.6 mV | no limit | extracted core |
-| function_hold_offset (2 samples, hold bench) | 0.44 and 2.27 mV | | | at most 8 mV | extracted core |
+| function_ready_settled (mean of 4 LO periods) | 1.57 mV | no figure | no figure | at most 10 mV | extracted core |
+| LO ripple at the outputs (reported, rms) | 17.7 mV | no figure | no figure | no limit | extracted core |
+| function_hold_offset (2 samples, hold bench) | 1.08 and 2.84 mV | | | at most 8 mV | extracted core |
 | wakeup (every trim sample) | 2.151 us | 2.151 us | 2.151 us | at most 3 us | extracted core |
 | pd_current (1.2 us after pd rises, an upper bound) | 0.51 uA | 0.41 uA | 2.60 uA | at most 5 uA | extracted core |
 | pd_current_margin | | | 2.60 uA | at most 3.5 uA, at fast_hot | extracted core |
-| offset_trimmed (20 samples a corner) | up to 3.11 mV | up to 2.56 mV | up to 2.82 mV | at most 8 mV | extracted core |
+| offset_trimmed (20 samples a corner) | up to 2.90 mV | up to 3.16 mV | up to 2.64 mV | at most 8 mV | extracted core |
 | trim_injected (+-20, +-45, +-60 mV) | up to 0.77 mV | up to 0.96 mV | up to 0.83 mV | at most 8 mV | extracted core |
 | ip1db (channel model) | -14.03 dBm | -13.47 dBm | -14.23 dBm | at least -18 dBm | model, parameters from the extracted core |
 | model_gain_match | 0.34 dB | 0.62 dB | 0.65 dB | at most 1 dB | model against extracted core |
@@ -84,17 +90,17 @@ crossings SIGNOFF PASS.
 | cm_kick_settle (LO parked and running) | 118.9 ns | 154.3 ns | 101.4 ns | at most 200 ns | schematic |
 | vcm_loop phase margin | 69.9 deg | 84.4 deg | 57.6 deg | at least 45 deg | schematic |
 | bias start-up to 2% | 127 ns | 267 ns | 85 ns | at most 1000 ns | schematic |
-| iq_phase_mismatch (3 samples, gain bench deck) | 0.037 to 0.308 deg | | | at most 2 deg | extracted core |
+| iq_phase_mismatch (3 samples, gain bench deck) | 0.006 to 0.248 deg | | | at most 2 deg | extracted core |
 | iq_phase (stretch, 20 ps step) | 0.04 deg | 0.003 deg | 0.08 deg | at most 2 deg | extracted core |
 | nf_dsb (stretch, estimate from .noise) | 6.9 dB | 6.2 dB | 8.2 dB | at most 12 dB | schematic, window and Ron from the extracted core |
-| offset_lo_running (stretch, 10 samples) | 4.07 to 32.60 mV | | | no limit | extracted core |
-| conv_gain_868 (model bench's transistor run, LO at 868.3 MHz) | 20.55 dB | 20.61 dB | 20.10 dB | at least 16 dB | extracted core |
+| offset_lo_running (stretch, 10 samples) | 4.21 to 32.52 mV | | | no limit | extracted core |
+| conv_gain_868 (model bench's transistor run, LO at 868.3 MHz) | 20.55 dB | 20.61 dB | 20.13 dB | at least 16 dB | extracted core |
 | active_power_868 (awake macro, model bench's transistor run) | 16.07 mW | | | at most 20 mW, at typical | extracted core |
 | lo_window_868 | 17.68% | 15.48% | 19.40% | at most 25% | extracted core |
 | lo_overlap_868 | -84.3 ps | -109.6 ps | -64.5 ps | at most 0 ps | extracted core |
 | model_gain_match_868 | 0.60 dB | 0.81 dB | 0.83 dB | at most 1 dB | model against extracted core |
 | ip1db_868 (channel model) | -12.65 dBm | -11.25 dBm | -13.19 dBm | at least -18 dBm | model, parameters from the extracted core |
-| iq_phase_868 (stretch, model bench's transistor run) | 0.008 deg | 0.061 deg | 0.014 deg | at most 2 deg | extracted core |
+| iq_phase_868 (stretch, model bench's transistor run) | 0.14 deg | 0.25 deg | 0.47 deg | at most 2 deg | extracted core |
 | nf_dsb_868 (stretch, estimate from .noise) | 7.5 dB | 7.3 dB | 8.6 dB | at most 12 dB | schematic, window and Ron from the extracted core |
 | sequencer_bench, sequencer_reset (Icarus) | 0 failures, 0 unknowns | | | at most 0 | RTL |
 | sequencer_route, setup and hold slack (stock flow, slow and fast) | 0, 8.64 ns, 0.27 ns | | | 0, at least 0 | OpenROAD flow |
@@ -118,12 +124,17 @@ ss_cold_passives_low the gain read 20.19 dB in the clean-clone CI run
 of commit b9caf4c. With the LO at 868.3 MHz the worst crossing reads
 14.95 dB, under 16 dB; it stands in signoff/pending.
 
-The rows ending in _868 run the same benches with the LO at 868.3 MHz,
-the 868 MHz band's reference channel, and one set of LO driver sizes
-serves both bands (note "The 868 MHz band"). The awake macro's power at
-868.3 MHz reads 20.9 mW at fast_hot in the same gain runs, over the
-20 mW that the specification sets at typical, where it reads 16.1 mW;
-no row holds the other corners. The whole wake-up and three mismatch
+The rows ending in _868 run the benches of the 433.92 MHz rows with the
+LO at 868.3 MHz, the 868 MHz band's reference channel, and one set of LO
+driver sizes serves both bands (note "The 868 MHz band"). The gain, I/Q
+phase and power at 868.3 MHz come from the model bench's transistor run
+of the whole macro, over half an IF period after 100 ns of settling.
+Its gains agree with the gain bench's full period within 0.03 dB
+(clean-clone CI run of commit c6de6ff), but its shorter window reads
+0.14 to 0.47 deg of I/Q phase error where the gain bench read 0.008 to
+0.061 deg. The awake macro's power at 868.3 MHz reads 20.9 mW at
+fast_hot in the same runs, over the 20 mW that the specification sets
+at typical, where it reads 16.1 mW; no row holds the other corners. The whole wake-up and three mismatch
 draws at 868.3 MHz are in doc/band868.rst, made with Rf at 2.2 kohm.
 The noise estimate takes the drawn core's window and switch resistance
 at the run's LO frequency.
@@ -139,21 +150,24 @@ The power-down figure is taken while the current still decays (note
 "Power-down current after pd rises"), and its breakdown by device is in
 note "Power-down current by device".
 
-CI took 107.4 minutes, over its 45-minute limit. Its benches took 940
-minutes, summed from the wall time of each run on the loaded machine
-(gain 179.1 with a 32.6-minute longest run, function 170.3 with 58.6,
-trim_lo 128.7, trim 95.9, gain_mismatch 91.6, model 78.4, hold 47.8),
-and .ci/run used 788 CPU-minutes. The planted faults of the channel took
-417 s after the last bench. The clean-clone run of commit b0cf674 took
-35.9 minutes with 296 bench-minutes (function 63.2, trim_lo 46.8, trim
-36.8), and the runs of commit 08dc93b took 59.3 and 66.5 minutes. The
-machine ran slower for this run. The change of circuit costs little
-time: gain runs of the old and the new circuit at ss_hot_passives_low,
-both bands, run side by side on copies, took 24.3 and 26.1 minutes. The crossings add one gain run (about 25 minutes on
-this machine) and the TIA's two loop benches at three corners, one job
-beside the channel's sign-off. The gain and gain_mismatch benches take
-a 60-minute time-out, since the 868.3 MHz gain runs took 30 minutes or
-more each. The tests ran beside the sign-off.
+CI took 95.5 minutes, over its 45-minute limit, and it ended SIGNOFF
+FAIL as above. Its benches took 746 minutes, summed from the wall
+time of each run on the loaded machine (trim_lo 122.8, trim 100.1,
+model 86.4, gain 83.3 with a 25.2-minute longest run, function 60.2 for
+its one finished run, gain_mismatch 55.4, core_gain 47.2; the two
+function runs stopped at 60 minutes are not in that sum), and .ci/run
+used 696 CPU-minutes. The clean-clone run of commit c6de6ff had taken
+107.4 minutes with 940 bench-minutes and 788 CPU-minutes, and CI on the
+project's CI machine stopped at its 120-minute limit. The machine here
+ran slower for this run: the ngspice test awake_smoke took 121.3 s
+against 76.1 s in the run of commit c6de6ff. Each trim DAC bit is now
+one instance with mult, gain_mismatch runs the gain bench's deck, hold
+runs at trtol 7, trim_lo averages a shorter window, and the 868.3 MHz
+gain rows read the model bench's transistor run (design review row G5,
+note "CI past its 120-minute limit"). The function bench at slow_cold
+and fast_hot had run 48 minutes without an end in the signoff sim run
+named above, two runs on a machine where little else ran. The tests ran
+beside the sign-off.
 
 Where a row reads "up to", the report gives the worst case and the range.
 The crossings of the specification's ranges are kept in doc/crossings.rst
